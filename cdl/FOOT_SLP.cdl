@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* FOOT_SLP.cdl    Bimodal footer slice, hv NMOS switch
+* ----------------------------------------------------------------------------
+.SUBCKT FOOT_SLP SC VGND VDD VSS
+*.PININFO SC:I VGND:B VDD:B VSS:B
+MS VGND SC VSS VSS sg13_hv_nmos m=1 w=40u l=0.45u ng=20
+.ENDS

@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# template.py    Slice template of the Cestor row cells
+# ----------------------------------------------------------------------------
+"""Every length is in um, measured from the cell's lower left corner."""
+
+# ------------------------------------------------------------------ row ---
+
+ROW_HEIGHT = 3.78
+SITE_WIDTH = 0.48
+SITE_NAME = "CoreSite"
+
+VSS_RAIL = (-0.22, 0.22)
+VDD_RAIL = (3.56, 4.00)
+
+PTAP_ACTIV = (-0.15, 0.15)
+NTAP_ACTIV = (3.63, 3.93)
+PTAP_PSD = (-0.18, 0.18)
+PSD_SIDE_OVERHANG = 0.07
+
+NWELL_BOTTOM = 1.75
+NWELL_OVERHANG = 0.39
+NWELL_SIDE_OVERHANG = 0.24
+
+# -------------------------------------------------------------- tracks ---
+
+TRACK_OFFSET = 0.24
+TRACK_PITCH = 0.48
+VGND_TRACK = 1
+VBN_TRACK = 3
+CLK_TRACK = 5
+SC_FF_TRACK = 7
+RESERVED_TRACKS = (VGND_TRACK, VBN_TRACK, CLK_TRACK, SC_FF_TRACK)
+SUPPLY_PIN_SPAN = (0.50, 3.28)
+METAL2_EDGE_CLEARANCE = 0.30
+
+# ------------------------------------------------------------------ tub ---
+
+NBULAY_SPAN = (0.82, 3.93)
+NBULAY_SIDE_CLEARANCE = 1.0
+NBULAY_NACTIV_CLEARANCE = 1.0
+ISO_ACTIV_SPAN = (2.06, 2.69)
+TUB_RING_WIDTH = 0.62
+TUB_RING_ACTIV_CLEARANCE = 0.39
+THIN_PPLUS_NBULAY_CLEARANCE = 1.05
+WIDE_BAND = 2.28
+NACTIV_VSS_CLEARANCE = 0.18
+
+# -------------------------------------------------------------- footers ---
+
+FOOTER_FINGER_SPAN = (0.77, 2.77)
+
+
+def track_x(track):
+    """Centre of a Metal2 track."""
+    if track < 0:
+        raise ValueError(f"track {track} is negative")
+    return round(TRACK_OFFSET + TRACK_PITCH * track, 3)
+
+
+def sites(width):
+    """Width in whole sites, refusing a width off the CoreSite grid."""
+    count = round(width / SITE_WIDTH)
+    if count < 1 or abs(count * SITE_WIDTH - width) > 1e-6:
+        raise ValueError(f"width {width} um is not a whole number of {SITE_WIDTH} um sites")
+    return count
+
+
+def check_metal2(x, y0, y1, pin=None):
+    """Refuse a Metal2 wire that takes a reserved track or comes near a rail edge."""
+    for track in RESERVED_TRACKS:
+        if abs(track_x(track) - x) < 1e-6 and pin is None:
+            raise ValueError(f"Metal2 at x = {x} um is on reserved track {track}")
+    if pin is None and (y0 < METAL2_EDGE_CLEARANCE - 1e-6 or y1 > ROW_HEIGHT - METAL2_EDGE_CLEARANCE + 1e-6):
+        raise ValueError(f"Metal2 from y = {y0} to {y1} um is within {METAL2_EDGE_CLEARANCE} um of the cell edge")

@@ -1,0 +1,69 @@
+# Cestor
+
+Cestor is a retention cell library for the IHP SG13G2 process. It holds the
+registers, footer switches and column slices of a detector read-out chip that
+keeps a 16-bit hit count per channel through power-gated sleep between beam
+spills. The register bit is a data-preserving complementary pass-transistor
+flip-flop whose keeper latch stays on the real supplies while the logic on the
+virtual ground VGND is switched off.
+
+Every cell is a row cell on the kit's CoreSite (3.78 um rows, 0.48 um sites),
+so it abuts the kit's standard cells and is placed by OpenROAD.
+
+## 1 Cells
+
+The library's cells are listed below with their state in this release.
+
+| Cell      | Function                                      | State |
+|-----------|-----------------------------------------------|-------|
+| AON_NOR   | always-on two-input NOR, hv pull-up on B      | drawn, DRC and LVS clean |
+| FOOT_SLP  | bimodal footer, hv NMOS from VGND to VSS      | drawn, DRC and LVS clean, bench |
+| CPFF_X1   | retention flip-flop                           | not built |
+| CPFF_X2   | retention flip-flop, two-stage Q driver       | not built |
+| CPLT_X1   | retention latch                               | not built |
+| FOOT_TRI  | tri-modal footer (sleep, drowsy)              | not built |
+| BUF, TIE, TAP, FILL_1 to FILL_8 | column slices           | not built |
+| COL16     | 16-bit column                                 | not built |
+
+Everything that is not built or not met yet is listed in `signoff/pending`,
+one row with its reason each.
+
+## 2 Set-up
+
+Two commands set up a fresh machine and prove the library:
+
+```
+make          # creates build/venv, draws every cell, writes the views and runs signoff
+make test     # the project's own tests (pytest)
+```
+
+The machine needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
+ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The
+Makefile creates a virtual environment in `build/` and installs the package
+with its dependencies from PyPI (lclayout 0.0.18, which brings the klayout
+module, and pytest).
+
+## 3 Sign-off
+
+The project's sign-off is the `signoff` command, which the project needs and
+does not contain. `make` runs `signoff run signoff/cestor.toml`. Only a last
+line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means
+that every failing item stands in `signoff/pending` with its reason. The
+specification's corners, rows and goals are in `spec/cestor.limits.toml`, a
+locked copy that signoff compares on every run.
+
+## 4 Layout
+
+| Folder | Holds |
+|--------|-------|
+| cdl/     | schematics, written by hand |
+| layout/  | layout sources |
+| lef/, verilog/ | committed views |
+| cestor/  | the Python package: template, kit access, drawing, LEF writer, ngspice runs |
+| bench/   | ngspice benches |
+| signoff/ | sign-off configuration and the pending list |
+| tests/   | pytest tests, with their inputs in tests/cases and tests/fixtures |
+| doc/     | reports and the design review |
+
+After a layout change, `make lef-update` renews the committed LEF, which
+signoff compares with the rebuilt one.
