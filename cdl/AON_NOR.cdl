@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 .SUBCKT AON_NOR A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
-MP1 n1 B VDD VDD sg13_hv_pmos m=1 w=0.64u l=0.4u ng=1
-MPA Y A n1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MPA n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 Y B n1 VDD sg13_hv_pmos m=1 w=0.64u l=0.4u ng=1
 MNA Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MNB Y B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS

@@ -24,7 +24,15 @@ DRAIN_PIN_BOTTOM = 1.70
 # Magic shrinks the NWell and nBuLay band by half of WIDE_BAND from each side,
 # so a band of exactly WIDE_BAND vanishes and is read as narrow.  Keep a margin.
 BAND_MARGIN = 0.10
-EDGE_MARGIN = 0.30
+
+# how far the ring_narrow control breaks nmosi.c and nmosi.d
+SHORT = 0.10
+
+
+def activ_length(fingers):
+    """Activ length along x of a device drawn by Slice.mos."""
+    size = kit.rule("Cnt.a")
+    return 2 * kit.rule("Cnt.c") + size + fingers * (size + 2 * kit.rule("Cnt.f") + LENGTH)
 
 
 def gate_contact_below(cell, gate, activ_y0, net):
@@ -52,7 +60,7 @@ def pmos(cell, x0, gate_net, drain_net):
 
 # ------------------------------------------------------------- the slice ---
 
-def build(layout=None):
+def build(layout=None, band_margin=BAND_MARGIN, checked=True):
     size = kit.rule("Cnt.a")
     half = size / 2
     activ_y0, activ_y1 = template.ISO_ACTIV_SPAN
@@ -63,13 +71,15 @@ def build(layout=None):
     tap_x1 = snap(tap_x0 + size + 2 * kit.rule("Cnt.c"))
     tap_psd = tap_x1 + kit.rule("pSD.c1")
     nmos_x0 = snap(max(tap_x1 + kit.rule("Act.b"), tap_psd + kit.rule("pSD.d")))
-    nmos_x1 = snap(nmos_x0 + 2 * kit.rule("Cnt.c") + size + size + 2 * kit.rule("Cnt.f") + LENGTH)
+    nmos_x1 = snap(nmos_x0 + activ_length(1))
     hole_x1 = snap(nmos_x1 + max(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c")))
-    nbulay_x1 = snap(hole_x1 + template.WIDE_BAND + BAND_MARGIN)
+    nbulay_x1 = snap(hole_x1 + template.WIDE_BAND + band_margin)
     mpa_x0 = snap(hole_x1 + kit.rule("NW.c"))
     mpb_x0 = snap(nbulay_x1 + template.THIN_PPLUS_NBULAY_CLEARANCE)
-    mpb_x1 = mpb_x0 + 2 * kit.rule("Cnt.c") + 2 * size + 2 * kit.rule("Cnt.f") + LENGTH
-    sites = math.ceil((mpb_x1 + EDGE_MARGIN) / template.SITE_WIDTH - 1e-9)
+    mpb_x1 = mpb_x0 + activ_length(1)
+    # kit cells carry pSD 0.07 um past their sides, so keep pSD.b from that overhang
+    edge = mpb_x1 + kit.rule("pSD.c") + kit.rule("pSD.b") + template.PSD_SIDE_OVERHANG
+    sites = math.ceil(edge / template.SITE_WIDTH - 1e-9)
 
     cell = Slice(NAME, sites, layout)
     cell.frame()
@@ -95,8 +105,9 @@ def build(layout=None):
     cell.via1(vbn_x, vbn_y)
     cell.box("Metal1", vbn_x, tap_span[0], tap_x + half, tap_span[1])
     template.check_metal2(vbn_x, *template.SUPPLY_PIN_SPAN, pin="VBN")
-    strap = kit.rule("V1.a") / 2 + kit.rule("Mn.c")
-    cell.pin("Metal2", "VBN", vbn_x - strap, template.SUPPLY_PIN_SPAN[0], vbn_x + strap, template.SUPPLY_PIN_SPAN[1])
+    pin_half = kit.rule("V1.a") / 2 + kit.rule("Mn.c")
+    cell.pin("Metal2", "VBN", vbn_x - pin_half, template.SUPPLY_PIN_SPAN[0], vbn_x + pin_half,
+             template.SUPPLY_PIN_SPAN[1])
 
     # VGND: NMOS source to its Metal2 pin on track 1
     vgnd_x = template.track_x(template.VGND_TRACK)
@@ -105,13 +116,15 @@ def build(layout=None):
     cell.box("Metal1", vgnd_x, VGND_BAR[0], source_x + half, VGND_BAR[1])
     cell.box("Metal1", source_x - half, VGND_BAR[0], source_x + half, mn["spans"][source_x][1])
     template.check_metal2(vgnd_x, *template.SUPPLY_PIN_SPAN, pin="VGND")
-    cell.pin("Metal2", "VGND", vgnd_x - strap, template.SUPPLY_PIN_SPAN[0], vgnd_x + strap, template.SUPPLY_PIN_SPAN[1])
+    cell.pin("Metal2", "VGND", vgnd_x - pin_half, template.SUPPLY_PIN_SPAN[0], vgnd_x + pin_half,
+             template.SUPPLY_PIN_SPAN[1])
 
     # MPA over the wide NWell and nBuLay band, MPB outside the tub
     pmos(cell, mpa_x0, "A", "ZA")
     pmos(cell, mpb_x0, "B", "ZB")
-    check_thin_pplus(cell, tub)
-    return cell
+    if checked:
+        check_thin_pplus(cell, tub)
+    return cell, tub
 
 
 def check_thin_pplus(cell, tub):
@@ -162,10 +175,10 @@ def stack(slice_cell, strapped):
         metal2 = layout.layer(*kit.layer("Metal2"))
         via = layout.layer(*kit.layer("Via1"))
         cut = kit.rule("V1.a") / 2
-        strap = cut + kit.rule("Mn.c")
+        half = cut + kit.rule("Mn.c")
         reach = (template.VDD_RAIL[1] - template.VDD_RAIL[0]) / 2
         rails = [row * height for row in range(1, STACK, 2)]
-        top.shapes(metal2).insert(db.DBox(x - strap, rails[0] - reach, x + strap, rails[-1] + reach))
+        top.shapes(metal2).insert(db.DBox(x - half, rails[0] - reach, x + half, rails[-1] + reach))
         for y in rails:
             top.shapes(via).insert(db.DBox(x - cut, y - cut, x + cut, y + cut))
     return layout, top
@@ -193,6 +206,28 @@ def neighbours(slice_cell, kit_layout, kit_name):
     return layout, top
 
 
+# ------------------------------------------------------------- controls ---
+
+def controls(folder):
+    """Broken copies of the slice that the checks must refuse."""
+    folder = Path(folder)
+    (folder / "band_exact").mkdir(parents=True, exist_ok=True)
+    exact, _ = build(band_margin=0.0, checked=False)
+    exact.write(folder / "band_exact" / f"{NAME}.gds")
+
+    # ring under nmosi.d on the left, NWell under nmosi.c from the iso Activ on the right
+    narrow, tub = build()
+    nbulay_x0 = tub["nbulay"][0]
+    hole_x0, hole_y0, hole_x1, hole_y1 = tub["hole"]
+    layer = narrow.index("NWell")
+    well = db.Region(narrow.cell.shapes(layer))
+    well -= db.Region(db.DBox(nbulay_x0 + kit.rule("nmosi.d") - SHORT, hole_y0, hole_x0, hole_y1).to_itype(DBU))
+    well += db.Region(db.DBox(hole_x1 - SHORT, hole_y0, hole_x1, hole_y1).to_itype(DBU))
+    narrow.cell.shapes(layer).clear()
+    narrow.cell.shapes(layer).insert(well.merged())
+    narrow.write(folder / "ring_narrow.gds")
+
+
 def write(layout, path):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -200,7 +235,7 @@ def write(layout, path):
 
 
 def main(output, tests=None):
-    cell = build()
+    cell, _ = build()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     cell.write(output)
     if tests is None:
@@ -215,6 +250,7 @@ def main(output, tests=None):
     for kit_name in KIT_NEIGHBOURS:
         layout, top = neighbours(cell, kit_layout, kit_name)
         write(layout, folder / f"{top.name.lower()}.gds")
+    controls(folder / "controls")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ MACRO AON_NOR
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.3 1.45 3.5 2.6 ;
+        RECT 0.28 1.5 0.5 1.98 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO AON_NOR
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.98 1.57 1.43 1.97 ;
+        RECT 3.2 1.45 3.5 2.6 ;
     END
   END B
   PIN Y
@@ -30,9 +30,9 @@ MACRO AON_NOR
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.39 0.57 2.55 1.45 ;
-        RECT 2.39 1.45 2.9 1.65 ;
-        RECT 2.9 1.45 3.06 3.13 ;
+        RECT 0.89 0.57 1.05 1.65 ;
+        RECT 1.05 1.45 2.51 1.65 ;
+        RECT 2.51 1.45 2.67 2.99 ;
     END
   END Y
   PIN VDD
@@ -41,7 +41,7 @@ MACRO AON_NOR
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.77 2.39 0.93 3.56 ;
+        RECT 0.38 2.19 0.54 3.56 ;
         RECT 0 3.56 3.84 4 ;
     END
   END VDD
@@ -52,15 +52,15 @@ MACRO AON_NOR
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.84 0.22 ;
-        RECT 1.88 0.22 2.04 1.17 ;
-        RECT 2.9 0.22 3.06 1.17 ;
+        RECT 0.38 0.22 0.54 1.17 ;
+        RECT 1.4 0.22 1.56 1.17 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.39 2.19 2.55 3.13 ;
-      RECT 1.55 2.39 1.71 2.93 ;
-      RECT 1.55 2.93 2.39 3.13 ;
+      RECT 0.89 2.19 1.05 2.93 ;
+      RECT 1.73 2.39 1.89 3.13 ;
+      RECT 0.89 2.93 1.73 3.13 ;
   END
 END AON_NOR
 

@@ -33,32 +33,35 @@ def area(name):
 
 # ----------------------------------------------------------- output map ---
 
+# pSD is written on the PMOS Activ itself and the frame step grows it to the
+# pSD.c and pSD.i enclosures
 output_map = {
-    l_ndiffusion:   kit.layer("Activ"),
-    l_pdiffusion:   [kit.layer("Activ"), kit.layer("pSD")],
-    l_nplus:        kit.layer("Activ"),
-    l_pplus:        [kit.layer("Activ"), kit.layer("pSD")],
-    l_nwell:        kit.layer("NWell"),
-    l_poly:         kit.layer("GatPoly"),
+    l_ndiffusion:    kit.layer("Activ"),
+    l_pdiffusion:    [kit.layer("Activ"), kit.layer("pSD")],
+    l_nplus:         kit.layer("Activ"),
+    l_pplus:         [kit.layer("Activ"), kit.layer("pSD")],
+    l_nwell:         kit.layer("NWell"),
+    l_poly:          kit.layer("GatPoly"),
     l_ndiff_contact: kit.layer("Cont"),
     l_pdiff_contact: kit.layer("Cont"),
-    l_poly_contact: kit.layer("Cont"),
-    l_metal1:       kit.layer("Metal1"),
-    l_metal1_label: kit.layer("Metal1.text"),
-    l_metal1_pin:   kit.layer("Metal1.pin"),
-    l_via1:         kit.layer("Via1"),
-    l_metal2:       kit.layer("Metal2"),
-    l_metal2_label: kit.layer("Metal2.text"),
-    l_metal2_pin:   kit.layer("Metal2.pin"),
-    l_abutment_box: kit.layer("prBoundary.boundary"),
+    l_poly_contact:  kit.layer("Cont"),
+    l_metal1:        kit.layer("Metal1"),
+    l_metal1_label:  kit.layer("Metal1.text"),
+    l_metal1_pin:    kit.layer("Metal1.pin"),
+    l_via1:          kit.layer("Via1"),
+    l_metal2:        kit.layer("Metal2"),
+    l_metal2_label:  kit.layer("Metal2.text"),
+    l_metal2_pin:    kit.layer("Metal2.pin"),
+    l_abutment_box:  kit.layer("prBoundary.boundary"),
 }
 
 output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 
 # ------------------------------------------------------------- devices ---
 
-# Gate lengths are left to the netlist: lclayout 0.0.18 draws each gate at
-# its own L when the technology names none, which keeps hv gates at 0.4 um.
+# No gate length is set, so lclayout 0.0.18 draws each gate at its netlist L.
+# It truncates L to whole nanometres, and of the kit's lengths only 0.13 um
+# survives exactly (0.4 um comes out at 399 nm, off the 5 nm grid).
 gate_extension = rule("Gat.c")
 transistor_channel_width_sizing = 1
 
@@ -82,12 +85,15 @@ power_rail_width = nm(template.VSS_RAIL[1] - template.VSS_RAIL[0])
 pin_layer = l_metal1
 minimum_pin_width = rule("M1.a")
 
-# Keep Activ and gate end caps clear of the tap stripes, and the contact
-# covers clear of the rails
+# Distance from the row edge to the nearest Activ. The transistors keep
+# clear of the tap stripes, their pSD and the rails at both edges.
 tap_edge = nm(template.PTAP_ACTIV[1])
+ntap_edge = unit_cell_height - nm(template.NTAP_ACTIV[0])
 transistor_offset_y = max(
     tap_edge + rule("Act.b"),
     tap_edge + rule("Gat.d") + rule("Gat.c"),
+    nm(template.PTAP_PSD[1]) + rule("pSD.j"),
+    ntap_edge + rule("pSD.d1") + rule("pSD.i"),
     nm(template.VSS_RAIL[1]) + rule("M1.b") + rule("M1.c1") - rule("Cnt.c"),
 )
 
@@ -166,6 +172,12 @@ via_size = {
 
 # ------------------------------------------------------------- spacing ---
 
+# lclayout 0.0.18 checks a contact cover against wires only from the contact
+# side, and its single-net pass can then lay a wire on the next column within
+# M1.b of the cover. Metal1 is spaced so that neighbouring columns always
+# conflict, which keeps such a wire out.
+metal1_space = max(rule("M1.b"), routing_grid_pitch_x - rule("M1.a"))
+
 min_spacing = {
     (l_ndiffusion, l_ndiffusion):       rule("Act.b"),
     (l_pdiffusion, l_pdiffusion):       rule("Act.b"),
@@ -186,7 +198,7 @@ min_spacing = {
     (l_nwell, l_nwell):                 rule("NW.b"),
     (l_nwell, l_pwell):                 0,
     (l_nwell, l_ndiffusion):            rule("NW.d"),
-    (l_metal1, l_metal1):               rule("M1.b"),
+    (l_metal1, l_metal1):               metal1_space,
     (l_via1, l_via1):                   rule("V1.b"),
     (l_metal2, l_metal2):               rule("Mn.b"),
 }
@@ -198,9 +210,9 @@ min_spacing = {
 stub_side = math.ceil(area("M1.d") ** 0.5 / grid) * grid
 gate_contact_cover = max(rule("M1.c1"), math.ceil((stub_side - rule("Cnt.a")) / 2 / grid) * grid)
 
-# Every other metal cover takes the endcap value on all four sides. The rule table
-# holds no Metal2 endcap over Via1, so the Metal1 endcap of the same via
-# stands in for it.
+# Every other metal cover takes the endcap value on all four sides. The rule
+# table holds no Metal2 endcap over Via1, so the Metal1 endcap of the same
+# via stands in for it.
 metal2_endcap = max(rule("Mn.c"), rule("V1.c1"))
 
 minimum_enclosure = {

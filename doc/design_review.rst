@@ -1,0 +1,120 @@
+=============
+Design review
+=============
+
+1 Findings on the plan
+======================
+
+The first review of the plan found the cases below. Each row gives the
+failing case, its severity, the fix that the plan took and the test or run
+that covers it. A run marked "not yet run" belongs to a part that is not built
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - An hv footer finger under the template's NWell edge is at most
+       0.37 um wide, so the footer needs over twenty rows, and a wide Metal2
+       VGND strap shorts the tracks beside it.
+     - high
+     - NWell-free footer slices with 2 um fingers (y = 0.77 to 2.77), VGND
+       strap on Metal3.
+     - FOOT_SLP drc, abutment and lvs items of ``signoff run`` pass with
+       20 fingers of 2 um. COL16 area and the column retention bench: not
+       yet run.
+   * - B2, O2
+     - Rows that share a VSS rail have separate VDD rails, so facing tubs are
+       on different DRC nets (NBL.c), and the column's rails are out of the
+       block's grid.
+     - high
+     - The tiler joins every rail with Metal3 straps, and the block has its
+       own macro grid.
+     - Four-high stack of the acceptance structure with and without a VDD
+       strap (``doc/isolated_nmos.rst``). Column DRC and the routed block:
+       not yet run.
+   * - B3
+     - With the nBuLay 0.75 um above VSS, kit cells with N+ Activ 0.18 um
+       above their VSS edge sit 0.93 um from it across a shared rail (NBL.e).
+     - high
+     - Tub raised to y = 0.82 to 3.93, iso Activ y = 2.06 to 2.69.
+     - ``tests/test_template.py`` holds the numbers to NBL.e and nmosi.b.
+       Acceptance DRC with sg13g2_fill_2 and sg13g2_dfrbpq_1 mirrored
+       across VSS (``doc/isolated_nmos.rst``).
+   * - B4
+     - At ss one bit leaks 122 to 144 pA in sleep plus up to 82 pA of tub
+       diode, against about 110 pA.
+     - medium
+     - Target kept, per-part table and a study of the inner pass gates,
+       footer width and tub area.
+     - bench/standby.sp: not yet run. FOOT_SLP off leakage is
+       4.17 pA/um at ss (``foot_slp_leak`` row).
+   * - B5
+     - Kit-sized tables and 11-step searches need about 9,800 runs, over
+       30 minutes on 2 cores.
+     - medium
+     - 5 by 5 delay and 3 by 3 constraint tables, 8-step searches in one
+       ngspice process, stage minutes printed by CI.
+     - Characteriser: not yet run. CI prints the minutes of each stage.
+   * - O1
+     - Kit cells tie their VSS rail to the substrate, so a kit incrementer on
+       VGND shorts VGND to VSS.
+     - high
+     - Kit cells stay on VSS, gated logic comes from own slices.
+     - Routed block and a check that no kit cell's VSS pin is on VGND: not
+       yet run.
+   * - O3, L1
+     - A keeper margin taken at every instant reads 0 V on a correct write,
+       and a DC start can settle at the keeper's metastable point.
+     - high
+     - Margin window from the SC_FF rise to the first CLK edge after its
+       fall, signed by the bit, and a start from ``.ic``.
+     - bench/retention.sp: not yet run.
+   * - O4
+     - One 0.63 um finger per pass gate loses the write, and the CPFF_X2
+       driver slows the restore past 1 ns.
+     - medium
+     - Two fingers per pass gate, a two-stage CPFF_X2 driver, and
+       bench/write.sp for every variant.
+     - bench/write.sp: not yet run.
+   * - O5
+     - CKP re-arms through the hv MP1 in about 0.8 ns at ss, so a short CLK
+       low phase loses the next write.
+     - medium
+     - min_pulse_width on CLK (low) and GATE (high), MP1 sized for 100 MHz.
+     - CLK low-time sweep and the arcs check: not yet run.
+   * - L2
+     - Without the wake wait only Q read before VGND settles shows the
+       fault, and the plan never said when Q is read.
+     - high
+     - Wake condition stated, vgnd_restore_ratio row, readback 100 ps after
+       the SC_FF fall.
+     - bench/retention.sp and the fault wait_removed: not yet run.
+   * - L3
+     - In drowsy mode VGND sits at 0.08 to 0.19 VDD, below the first
+       window of 0.2 to 0.6.
+     - high
+     - Window 0.05 to 0.4 VDD and a gap of at least 0.3 VDD to the sleep
+       level.
+     - bench/retention_tri.sp: not yet run.
+   * - L4
+     - Under a layout fault only labelled nets can be probed, so probes on S
+       and SB void the run.
+     - medium
+     - S and SB carry Metal1 labels in every keeper cell.
+     - The faults check on keeper_source_on_vgnd: not yet run.
+   * - L5
+     - Magic reads thin-oxide p+ near a narrow NWell and nBuLay band as a
+       pnpMPA, and the tub's isolbox diode is in no netlist.
+     - medium
+     - Thin-oxide p+ 1.05 um from nBuLay unless the band is 2.28 um wide, lv
+       PMOS over and beside the band in the acceptance structure, isolbox
+       diode added in the standby bench.
+     - ``signoff extract`` on the acceptance structure
+       (``doc/isolated_nmos.rst``). Standby tub line: not yet run.

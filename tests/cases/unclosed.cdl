@@ -1,0 +1,4 @@
+* schematic whose subcircuit is never closed
+.SUBCKT OPEN A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1

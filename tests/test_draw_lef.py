@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# test_draw_lef.py    Drawing guards and the LEF writer
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from cestor import lef, template
+from cestor.draw import Slice
+
+CASES = Path(__file__).parent / "cases"
+SCHEMATIC = CASES / "inverter.cdl"
+
+
+def inverter(pins=("A", "Y"), sites=3):
+    cell = Slice("INV", sites)
+    cell.frame()
+    cell.mos("n", 0.31, 0.50, 0.74, 0.13, 1, ["VSS", "Y"])
+    cell.mos("p", 0.31, 2.10, 1.12, 0.13, 1, ["VDD", "Y"])
+    if "A" in pins:
+        cell.pin("Metal1", "A", 0.20, 1.50, 0.40, 1.90)
+    if "Y" in pins:
+        cell.pin("Metal1", "Y", 0.90, 0.60, 1.06, 3.10)
+    return cell
+
+
+def written(tmp_path, cell):
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write(path)
+    return path
+
+
+# ---------------------------------------------------------------- guards ---
+
+def test_gate_just_under_the_kit_length_fails():
+    cell = Slice("SHORT", 4)
+    cell.mos("n", 0.31, 0.50, 0.74, 0.13, 1, ["VSS", "Y"])
+    with pytest.raises(ValueError, match="under the kit"):
+        cell.mos("n", 0.31, 0.50, 0.74, 0.125, 1, ["VSS", "Y"])
+    with pytest.raises(ValueError, match="under the kit"):
+        cell.mos("n", 2.00, 1.50, 0.74, 0.445, 1, ["VSS", "Y"], thick=True)
+
+
+def test_thick_oxide_near_the_edge_fails():
+    cell = Slice("OXIDE", 8)
+    cell.mos("n", 0.70, 0.77, 1.0, 0.45, 1, ["VSS", "Y"], thick=True)
+    with pytest.raises(ValueError, match="ThickGateOx"):
+        cell.mos("n", 0.70, 0.76, 1.0, 0.45, 1, ["VSS", "Y"], thick=True)
+    with pytest.raises(ValueError, match="ThickGateOx"):
+        cell.mos("n", 0.69, 0.77, 1.0, 0.45, 1, ["VSS", "Y"], thick=True)
+
+
+def test_fingers_and_nets_must_agree():
+    with pytest.raises(ValueError, match="diffusion nets"):
+        Slice("NETS", 4).mos("n", 0.31, 0.50, 0.74, 0.13, 2, ["VSS", "Y"])
+
+
+# ------------------------------------------------------------------- lef ---
+
+def test_lef_of_a_row_cell(tmp_path):
+    text = lef.write(written(tmp_path, inverter()), SCHEMATIC, "INV")
+    assert "SIZE 1.44 BY 3.78 ;" in text and "SITE CoreSite ;" in text
+    assert text.index("PIN A") < text.index("PIN Y") < text.index("PIN VDD") < text.index("PIN VSS")
+    assert "USE POWER ;" in text and "USE GROUND ;" in text and "OBS" in text
+
+
+def test_lef_refuses_a_port_without_pin(tmp_path):
+    with pytest.raises(lef.LefError, match="port A"):
+        lef.write(written(tmp_path, inverter(pins=("Y",))), SCHEMATIC, "INV")
+
+
+def test_lef_refuses_a_label_that_is_no_port(tmp_path):
+    cell = inverter()
+    cell.pin("Metal1", "Z", 1.20, 1.50, 1.36, 1.90)
+    with pytest.raises(lef.LefError, match="label Z"):
+        lef.write(written(tmp_path, cell), SCHEMATIC, "INV")
+
+
+def test_lef_refuses_a_label_off_its_pin(tmp_path):
+    cell = inverter()
+    cell.text("Metal1.text", "A", 1.30, 2.80)
+    with pytest.raises(lef.LefError, match="lies on no pin"):
+        lef.write(written(tmp_path, cell), SCHEMATIC, "INV")
+
+
+def test_lef_refuses_a_wrong_height(tmp_path):
+    cell = inverter()
+    cell.box("prBoundary.boundary", 0, 0, cell.width, template.ROW_HEIGHT + 0.48)
+    with pytest.raises(lef.LefError, match="row height"):
+        lef.write(written(tmp_path, cell), SCHEMATIC, "INV")
+
+
+def test_lef_refuses_a_missing_cell_and_schematic(tmp_path):
+    path = written(tmp_path, inverter())
+    with pytest.raises(lef.LefError, match="no cell"):
+        lef.write(path, SCHEMATIC, "BUF")
+    assert lef.main([str(path), str(tmp_path / "none.cdl"), "INV", str(tmp_path / "INV.lef")]) == 1
+    assert not (tmp_path / "INV.lef").exists()

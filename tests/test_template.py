@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# test_template.py    Template numbers against the kit's rules
+# ----------------------------------------------------------------------------
+import pytest
+
+from cestor import kit, template
+
+
+def close(a, b):
+    return abs(a - b) < 1e-6
+
+
+# ------------------------------------------------------------------- tub ---
+
+def test_tub_encloses_iso_activ_by_nmosi_b():
+    assert close(template.ISO_ACTIV_SPAN[0] - template.NBULAY_SPAN[0], kit.rule("nmosi.b"))
+    assert close(template.NBULAY_SPAN[1] - template.ISO_ACTIV_SPAN[1], kit.rule("nmosi.b"))
+
+
+def test_tub_ring_and_clearances_are_the_kit_rules():
+    assert close(template.TUB_RING_WIDTH, kit.rule("nmosi.d"))
+    assert close(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c"))
+    assert close(template.NBULAY_NACTIV_CLEARANCE, kit.rule("NBL.e"))
+
+
+def test_tub_keeps_nbl_e_to_kit_nactiv_across_vss():
+    # kit cells' N+ Activ starts 0.18 um above their VSS edge, mirrored below ours
+    assert close(template.NBULAY_SPAN[0] + template.NACTIV_VSS_CLEARANCE, kit.rule("NBL.e"))
+
+
+def test_facing_tubs_need_joined_nets():
+    gap = 2 * template.NBULAY_SPAN[0]
+    assert gap >= kit.rule("NBL.b") and gap < kit.rule("NBL.c")
+
+
+# --------------------------------------------------------------- footers ---
+
+def test_footer_fingers_keep_nw_d1_to_a_mirrored_neighbour():
+    neighbour_well = template.ROW_HEIGHT - template.NWELL_OVERHANG
+    assert close(neighbour_well - template.FOOTER_FINGER_SPAN[1], kit.rule("NW.d1"))
+
+
+def test_footer_oxide_keeps_tgo_e_across_vss():
+    oxide = template.FOOTER_FINGER_SPAN[0] - kit.rule("TGO.c")
+    assert close(2 * oxide, kit.rule("TGO.e"))
+
+
+# ---------------------------------------------------------------- limits ---
+
+def test_track_centres():
+    assert template.track_x(0) == 0.24
+    assert template.track_x(template.VBN_TRACK) == 1.68
+    with pytest.raises(ValueError):
+        template.track_x(-1)
+
+
+def test_sites_refuse_a_width_off_grid():
+    assert template.sites(3.84) == 8
+    with pytest.raises(ValueError, match="whole number"):
+        template.sites(3.845)
+    with pytest.raises(ValueError):
+        template.sites(0.0)
+
+
+def test_metal2_off_reserved_tracks_and_edges():
+    template.check_metal2(template.track_x(2), 0.30, template.ROW_HEIGHT - 0.30)
+    with pytest.raises(ValueError, match="reserved track"):
+        template.check_metal2(template.track_x(template.CLK_TRACK), 0.5, 3.0)
+    with pytest.raises(ValueError, match="edge"):
+        template.check_metal2(template.track_x(2), 0.295, 3.0)
+    with pytest.raises(ValueError, match="edge"):
+        template.check_metal2(template.track_x(2), 0.5, template.ROW_HEIGHT - 0.295)
