@@ -118,3 +118,57 @@ and stands in ``signoff/pending``.
        diode added in the standby bench.
      - ``signoff extract`` on the acceptance structure
        (``doc/isolated_nmos.rst``). Standby tub line: not yet run.
+
+2 Second review
+===============
+
+A second reading of the plan raised the cases below. Each was tried with the
+shortest ngspice run that could show it, on small schematics at ss
+(1.08 V, 125 C) in ``tests/cases/review2_case1.sp`` to ``review2_case3.sp``.
+The cells, column and block they concern are not built yet, so the rule goes
+into the part's row here and into ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A Q output on VGND floats up slowly in sleep and sits at 0.08 to
+       0.2 VDD in drowsy mode, and it drives always-on kit cells. At ss a
+       kit inverter draws 0.84 nA with its input at 0.08 VDD, 16.6 nA at
+       0.2 VDD and 6.2 uA at mid-rail, against 0.12 nA with a grounded
+       input. The per-bit target is about 110 pA.
+     - high
+     - Every Q that feeds always-on logic passes an AON_NOR with SC_FF on B.
+       The run also showed AON_NOR leaking 220 pA itself with the hv device
+       at VDD, from the lv PMOS junctions held near 0 V. The lv PMOS now sits
+       at VDD and the hv MP1 at the output, which brings AON_NOR to 15 pA.
+     - ``aon_nor_isolation`` and ``aon_nor_leak`` rows on the extracted
+       AON_NOR. The block's isolation: not yet run
+       (``plan:review2:q_isolation``).
+   * - S2
+     - BUF sits on VGND, so in sleep CLK floats towards VDD and N1 and N2
+       are on. With a stored 1 only N4 blocks the path from DB to SB. One
+       off lv NMOS of 1.26 um leaks 176 to 188 pA at ss, against 47 pA for
+       two in series, and the per-bit target is about 110 pA.
+     - high
+     - The standby bench holds CLK at the level BUF leaves in sleep, for
+       both stored bits and both D, and N3, N4 or BUF are sized to that.
+     - bench/standby.sp: not yet run (``plan:review2:clk_in_sleep``).
+   * - S3
+     - vgnd_active_ratio samples VGND at the clock edges, but the Q outputs
+       discharge into VGND after the edge. With a 540 Ohm footer and
+       0.4 pF, VGND peaks at 0.32 VDD 157 ps after the edge, is back under
+       0.1 VDD 0.41 ns after it and reads 0 at the next edge, so the row
+       passes a footer ten times too weak.
+     - high
+     - Project rows ``retention_vgnd_bounce`` (highest VGND from each CLK
+       edge until Q settles) and ``retention_tri_vgnd_active`` and
+       ``retention_tri_vgnd_restore`` at the same limits. The column
+       variant loads all 16 Q outputs with 10 fF.
+     - bench/retention.sp and bench/retention_tri.sp: not yet run.

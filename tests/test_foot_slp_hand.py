@@ -68,7 +68,7 @@ def test_failed_run_raises(tmp_path):
 
 # ----------------------------------------------------------------- parser ---
 
-LOG = (CASES / "foot_slp_tt.log").read_text()
+LOG = (CASES / "foot_slp_tt.txt").read_text()
 
 
 def test_parser_reads_log():

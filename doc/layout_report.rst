@@ -1,0 +1,77 @@
+=============
+Layout report
+=============
+
+1 Method
+========
+
+Every cell is a row cell on the kit's CoreSite. Its layout source in
+``layout/`` reads the device sizes from the cell's schematic in ``cdl/`` and
+the template numbers from ``cestor/template.py``. The kit's layer numbers and
+rule values are read at run time from the kit's layer properties and DRC rule
+table by ``cestor/kit.py``, so no kit number is typed into a source.
+
+lclayout is the first choice for placing and routing a cell's transistors. Its
+technology file ``cestor/tech/lclayout_sg13g2.py`` takes every value from the
+same two modules. A cell that lclayout cannot make clean in the kit's DRC is
+drawn with ``klayout.db`` through ``cestor/draw.py`` instead. Both cells of
+this release are drawn that way, for the reasons in section 2.
+
+2 Cells drawn in klayout.db
+===========================
+
+The table below names each cell drawn without lclayout and the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cell
+     - Reason
+   * - AON_NOR
+     - The hv pull-up MP1 (sg13_hv_pmos, 0.4 um gate) sits in series with
+       lv devices. lclayout has no notion of gate oxide and shares one Activ
+       between the hv and the lv PMOS (TGO.a, TGO.d, Gat.d). A 0.4 um gate on
+       the lv gate pitch leaves no legal contact on its outer side, so a
+       terminal is left open. lclayout truncates the gate length to whole
+       nanometres, which puts Activ and pSD off the 5 nm grid. The thick
+       PMOS also needs 0.62 um of NWell around it (NW.c1) and 0.4 um of pSD
+       beyond its gate (pSD.i1), which the lv row template does not give.
+   * - FOOT_SLP
+     - The footer has no NWell and one hv NMOS with 2 um fingers from
+       y = 0.77 to 2.77 um, a template of its own that lclayout's row
+       model (an NMOS and a PMOS row under an NWell) cannot express.
+
+3 lclayout trial on AON_NOR
+===========================
+
+AON_NOR was run through lclayout 0.0.18 (klayout module 0.29.12) with
+``lclayout --tech cestor/tech/lclayout_sg13g2.py --netlist AON_NOR.sp
+--cell AON_NOR``, on a copy of ``cdl/AON_NOR.cdl`` whose models were renamed
+NMOS and PMOS (lclayout takes the channel type from the model name). The
+result was framed with ``Slice.frame()`` and checked with the kit's
+``run_drc.py`` (main and extra rules, one core). The trial scripts are not
+part of the project.
+
+The trial results are listed below. The nine density markers (AFil.g,
+GFil.g, M1.j to M5.j, TM1.c, TM2.c) are chip-level rules that the kit's own
+sg13g2_nor2_1 also shows in a lone run. Signoff does not run them on cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Trial
+     - lclayout
+     - Kit DRC markers after framing
+   * - MP1 made lv (lclayout's own test of the technology file)
+     - finished in 3.5 s, its LVS passed
+     - density only (9)
+   * - AON_NOR as drawn (MP1 hv)
+     - its LVS failed (Y left open), no GDS
+     - with ``--ignore-lvs``: Cnt.g1 5, NW.c1 4, NW.c 2, TGO.a 1, TGO.d 1,
+       Gat.d 1, pSD.e 1, pSD.f 1, off-grid 4, density 9
+
+The lv trial shows that the technology file gives clean lv cells. The hv
+failures come from lclayout's single gate oxide and single gate pitch, which
+the technology file cannot change.

@@ -40,8 +40,10 @@ make test     # the project's own tests (pytest)
 The machine needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The
 Makefile creates a virtual environment in `build/` and installs the package
-with its dependencies from PyPI (lclayout 0.0.18, which brings the klayout
-module, and pytest).
+with its dependencies from PyPI: lclayout 0.0.18, the klayout module and
+pytest. The klayout module is held at 0.29.12, the newest release under which
+lclayout 0.0.18 runs. Under 0.30 lclayout stops in its notch filler after
+routing. The kit's own tools and signoff keep the machine's KLayout.
 
 ## 3 Sign-off
 
