@@ -52,6 +52,69 @@ lef-update: views
 signoff: views
 	signoff run signoff/cestor.toml
 
+# ------------------------------------------------------------- acceptance ---
+
+ACCEPT     := build/acceptance
+KIT_TECH   := $(PDK_ROOT)/$(PDK)/libs.tech
+RUN_DRC    := $(PY) $(KIT_TECH)/klayout/tech/drc/run_drc.py --mp=1 --no_density
+RUN_LVS    := $(PY) $(KIT_TECH)/klayout/tech/lvs/run_lvs.py --run_mode=deep
+CLEAN_DRC  := stack4_strap neighbours_fill_2 neighbours_dfrbpq_1
+MARKERS     = echo "$(1): $$(grep -c '<item>' $(1)) markers"; (grep -o "<category>[^<]*</category>" $(1) || true) | sort | uniq -c
+
+.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-controls
+
+acceptance: accept-models accept-drc accept-lvs accept-signoff
+
+build/gds/ISO_ACCEPT.gds: layout/ISO_ACCEPT.py cestor/*.py | setup
+	@mkdir -p $(@D) $(ACCEPT)
+	$(PY) layout/ISO_ACCEPT.py $@ $(ACCEPT)
+
+accept-models:
+	@mkdir -p $(ACCEPT)/ngspice
+	cp $(KIT_TECH)/ngspice/.spiceinit $(ACCEPT)/ngspice/
+	cd $(ACCEPT)/ngspice && OMP_NUM_THREADS=1 ngspice -b ../../../bench/body_effect.sp > body_effect.log
+	grep -E '^(id|vth)_' $(ACCEPT)/ngspice/body_effect.log
+	awk '$$1 == "vth_shift" { shift = $$3 } END { exit !(shift > 0) }' $(ACCEPT)/ngspice/body_effect.log
+
+# run_drc.py exits 1 on any marker. The stack without a strap must fail on
+# NBL.c, and every other layout must be clean.
+accept-drc: build/gds/ISO_ACCEPT.gds
+	@mkdir -p $(ACCEPT)/drc
+	$(RUN_DRC) --path=$< --topcell=ISO_ACCEPT --run_dir=$(ACCEPT)/drc/ISO_ACCEPT > $(ACCEPT)/drc/ISO_ACCEPT.out 2>&1
+	for name in $(CLEAN_DRC); do \
+	  $(RUN_DRC) --path=$(ACCEPT)/$$name.gds --topcell=$${name^^} --run_dir=$(ACCEPT)/drc/$$name > $(ACCEPT)/drc/$$name.out 2>&1; \
+	done
+	! $(RUN_DRC) --path=$(ACCEPT)/stack4.gds --topcell=STACK4 --run_dir=$(ACCEPT)/drc/stack4 > $(ACCEPT)/drc/stack4.out 2>&1
+	grep -q "'NBL.c'" $(ACCEPT)/drc/stack4/*_full.lyrdb
+	for report in $(ACCEPT)/drc/*/*_full.lyrdb; do $(call MARKERS,$$report); done
+
+# run_lvs.py exits with 0 on a mismatch too, so its summary line is read.
+accept-lvs: build/gds/ISO_ACCEPT.gds
+	$(RUN_LVS) --layout=$< --netlist=cdl/ISO_ACCEPT.cdl --topcell=ISO_ACCEPT --run_dir=$(ACCEPT)/lvs > $(ACCEPT)/lvs.out 2>&1
+	grep 'Comparison mode: PASS' $(ACCEPT)/lvs.out
+	grep sg13_lv_nmos $(ACCEPT)/lvs/ISO_ACCEPT_extracted.cir | grep ' VBN sg13_lv_nmos'
+
+# signoff extract removes its netlist when a match fails, so a copy is kept.
+accept-signoff: build/gds/ISO_ACCEPT.gds
+	$(PY) -m cestor.lef $< cdl/ISO_ACCEPT.cdl ISO_ACCEPT $(ACCEPT)/ISO_ACCEPT.lef
+	signoff extract signoff/iso_accept.toml ISO_ACCEPT
+	cp build/extracted/ISO_ACCEPT.spice $(ACCEPT)/ISO_ACCEPT.extracted.spice
+	grep -E '^X.* sg13_lv_(nmos|pmos) ' $(ACCEPT)/ISO_ACCEPT.extracted.spice
+	! grep -qi pnpmpa $(ACCEPT)/ISO_ACCEPT.extracted.spice
+	signoff run signoff/iso_accept.toml --only lvs,drc | tee $(ACCEPT)/signoff.out
+
+# Each control breaks the slice once and must be refused.
+accept-controls: build/gds/ISO_ACCEPT.gds
+	! $(RUN_DRC) --path=$(ACCEPT)/controls/ring_narrow.gds --topcell=ISO_ACCEPT \
+	  --run_dir=$(ACCEPT)/controls/drc > $(ACCEPT)/controls/drc.out 2>&1
+	$(call MARKERS,$(ACCEPT)/controls/drc/ring_narrow_ISO_ACCEPT_full.lyrdb)
+	sed 's/ VGND VBN sg13_lv_nmos/ VGND VSS sg13_lv_nmos/' cdl/ISO_ACCEPT.cdl > $(ACCEPT)/controls/body_vss.cdl
+	$(RUN_LVS) --layout=$< --netlist=$(ACCEPT)/controls/body_vss.cdl --topcell=ISO_ACCEPT \
+	  --run_dir=$(ACCEPT)/controls/lvs > $(ACCEPT)/controls/lvs.out 2>&1
+	grep 'Comparison mode: FAIL' $(ACCEPT)/controls/lvs.out
+	sed 's#build/gds/{cell}#$(ACCEPT)/controls/band_exact/{cell}#' signoff/iso_accept.toml > $(ACCEPT)/controls/band_exact.toml
+	! signoff extract $(ACCEPT)/controls/band_exact.toml ISO_ACCEPT
+
 # ------------------------------------------------------------------ tests ---
 
 test: setup

@@ -43,6 +43,8 @@ ISO_ACTIV_SPAN = (2.06, 2.69)
 TUB_RING_WIDTH = 0.62
 TUB_RING_ACTIV_CLEARANCE = 0.39
 THIN_PPLUS_NBULAY_CLEARANCE = 1.05
+# Magic reads p+ on a band of exactly this width as a pnpMPA, so a band under
+# thin-oxide p+ must be wider.
 WIDE_BAND = 2.28
 NACTIV_VSS_CLEARANCE = 0.18
 

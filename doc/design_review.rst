@@ -36,17 +36,18 @@ and stands in ``signoff/pending``.
      - high
      - The tiler joins every rail with Metal3 straps, and the block has its
        own macro grid.
-     - Four-high stack of the acceptance structure with and without a VDD
-       strap (``doc/isolated_nmos.rst``). Column DRC and the routed block:
-       not yet run.
+     - Kit DRC on a four-high stack of the acceptance structure: NBL.c,
+       NBL.d and NW.b1 without a VDD strap, clean with it
+       (``doc/isolated_nmos.rst``, section 4). Column DRC and the routed
+       block: not yet run.
    * - B3
      - With the nBuLay 0.75 um above VSS, kit cells with N+ Activ 0.18 um
        above their VSS edge sit 0.93 um from it across a shared rail (NBL.e).
      - high
      - Tub raised to y = 0.82 to 3.93, iso Activ y = 2.06 to 2.69.
      - ``tests/test_template.py`` holds the numbers to NBL.e and nmosi.b.
-       Acceptance DRC with sg13g2_fill_2 and sg13g2_dfrbpq_1 mirrored
-       across VSS (``doc/isolated_nmos.rst``).
+       Kit DRC with sg13g2_fill_2 and sg13g2_dfrbpq_1 mirrored across VSS
+       is clean (``doc/isolated_nmos.rst``, section 4).
    * - B4
      - At ss one bit leaks 122 to 144 pA in sleep plus up to 82 pA of tub
        diode, against about 110 pA.
@@ -116,8 +117,11 @@ and stands in ``signoff/pending``.
      - Thin-oxide p+ 1.05 um from nBuLay unless the band is 2.28 um wide, lv
        PMOS over and beside the band in the acceptance structure, isolbox
        diode added in the standby bench.
-     - ``signoff extract`` on the acceptance structure
-       (``doc/isolated_nmos.rst``). Standby tub line: not yet run.
+     - ``signoff extract`` on the acceptance structure gives both PMOS as
+       sg13_lv_pmos on a 2.38 um band, and a pnpMPA on a band of exactly
+       2.28 um, so the band must be wider than 2.28 um
+       (``doc/isolated_nmos.rst``, sections 6 to 8). Standby tub line: not
+       yet run.
 
 2 Second review
 ===============
@@ -172,3 +176,31 @@ into the part's row here and into ``signoff/pending``.
        ``retention_tri_vgnd_restore`` at the same limits. The column
        variant loads all 16 Q outputs with 10 fF.
      - bench/retention.sp and bench/retention_tri.sp: not yet run.
+
+3 Acceptance study
+==================
+
+The isolated-NMOS acceptance study (``doc/isolated_nmos.rst``) passed its four
+steps and found the case below in the sign-off abutment check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Two tub cells in rows that share a VDD rail fail NBL.b. The kit deck
+       adds nBuLay 1.0 um inside a merged NWell wider than about 3 um, which
+       leaves a 0.15 um gap to the template's 0.85 um side ring, and tubs at
+       different x offsets leave gaps under 1.5 um.
+     - high
+     - Side rings of at least 1.0 um over the nBuLay, and tubs aligned in x
+       or 1.5 um apart across a VDD rail. This changes the tub template and
+       goes through review with CPFF_X1, the first cell with a tub.
+     - ``signoff run signoff/iso_accept.toml --only abutment`` (7 NBL.b
+       markers now). CPFF_X1 abutment: not yet run
+       (``plan:template:tub_across_vdd``).

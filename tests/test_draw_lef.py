@@ -96,3 +96,16 @@ def test_lef_refuses_a_missing_cell_and_schematic(tmp_path):
         lef.write(path, SCHEMATIC, "BUF")
     assert lef.main([str(path), str(tmp_path / "none.cdl"), "INV", str(tmp_path / "INV.lef")]) == 1
     assert not (tmp_path / "INV.lef").exists()
+
+
+# ------------------------------------------------------------------- tub ---
+
+def test_tub_side_clearance_and_ring():
+    cell = Slice("TUB", 19)
+    cell.frame()
+    tub = cell.tub(2.24, 3.56)
+    assert tub["nbulay"][0] == pytest.approx(1.00)
+    with pytest.raises(ValueError, match="within 1.0 um of a side"):
+        Slice("TUB", 19).tub(2.23, 3.56)
+    with pytest.raises(ValueError, match="encloses the iso Activ"):
+        Slice("TUB", 19).tub(2.24, 3.56, nbulay_x0=1.005)

@@ -68,4 +68,6 @@ locked copy that signoff compares on every run.
 | doc/     | reports and the design review |
 
 After a layout change, `make lef-update` renews the committed LEF, which
-signoff compares with the rebuilt one.
+signoff compares with the rebuilt one. `make acceptance` repeats the
+isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
+`make accept-controls` shows that each of its steps can fail.
