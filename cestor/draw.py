@@ -52,6 +52,8 @@ class Slice:
 
     def pin(self, metal, net, x0, y0, x1, y1):
         """Metal, its pin purpose and a label, as the kit's cells carry them."""
+        if metal == "Metal2":
+            template.check_metal2(x0, y0, x1, y1, net)
         self.box(metal, x0, y0, x1, y1)
         self.box(metal + ".pin", x0, y0, x1, y1)
         self.text(metal + ".text", net, (x0 + x1) / 2, (y0 + y1) / 2)

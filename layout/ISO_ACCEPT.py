@@ -104,7 +104,6 @@ def build(layout=None, band_margin=BAND_MARGIN, checked=True):
     vbn_y = snap((tap_span[0] + tap_span[1]) / 2)
     cell.via1(vbn_x, vbn_y)
     cell.box("Metal1", vbn_x, tap_span[0], tap_x + half, tap_span[1])
-    template.check_metal2(vbn_x, *template.SUPPLY_PIN_SPAN, pin="VBN")
     pin_half = kit.rule("V1.a") / 2 + kit.rule("Mn.c")
     cell.pin("Metal2", "VBN", vbn_x - pin_half, template.SUPPLY_PIN_SPAN[0], vbn_x + pin_half,
              template.SUPPLY_PIN_SPAN[1])
@@ -115,7 +114,6 @@ def build(layout=None, band_margin=BAND_MARGIN, checked=True):
     cell.via1(vgnd_x, vgnd_y)
     cell.box("Metal1", vgnd_x, VGND_BAR[0], source_x + half, VGND_BAR[1])
     cell.box("Metal1", source_x - half, VGND_BAR[0], source_x + half, mn["spans"][source_x][1])
-    template.check_metal2(vgnd_x, *template.SUPPLY_PIN_SPAN, pin="VGND")
     cell.pin("Metal2", "VGND", vgnd_x - pin_half, template.SUPPLY_PIN_SPAN[0], vgnd_x + pin_half,
              template.SUPPLY_PIN_SPAN[1])
 

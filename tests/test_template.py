@@ -63,10 +63,17 @@ def test_sites_refuse_a_width_off_grid():
 
 
 def test_metal2_off_reserved_tracks_and_edges():
-    template.check_metal2(template.track_x(2), 0.30, template.ROW_HEIGHT - 0.30)
-    with pytest.raises(ValueError, match="reserved track"):
-        template.check_metal2(template.track_x(template.CLK_TRACK), 0.5, 3.0)
+    x = template.track_x(2)
+    template.check_metal2(x - 0.10, 0.30, x + 0.10, template.ROW_HEIGHT - 0.30, "SC")
+    vgnd = template.track_x(template.VGND_TRACK)
+    template.check_metal2(vgnd - 0.10, 0.50, vgnd + 0.10, 3.28, "VGND")
+    with pytest.raises(ValueError, match="track 5 of CLK"):
+        clk = template.track_x(template.CLK_TRACK)
+        template.check_metal2(clk - 0.10, 0.50, clk + 0.10, 3.0, "SC")
+    with pytest.raises(ValueError, match="track 3 of VBN"):
+        template.check_metal2(x - 0.10, 0.50, template.track_x(template.VBN_TRACK) - 0.235, 3.0, "SC")
+    template.check_metal2(x - 0.10, 0.50, template.track_x(template.VBN_TRACK) - 0.245, 3.0, "SC")
     with pytest.raises(ValueError, match="edge"):
-        template.check_metal2(template.track_x(2), 0.295, 3.0)
+        template.check_metal2(x - 0.10, 0.295, x + 0.10, 3.0, "SC")
     with pytest.raises(ValueError, match="edge"):
-        template.check_metal2(template.track_x(2), 0.5, template.ROW_HEIGHT - 0.295)
+        template.check_metal2(x - 0.10, 0.5, x + 0.10, template.ROW_HEIGHT - 0.295, "SC")

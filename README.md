@@ -16,7 +16,7 @@ The library's cells are listed below with their state in this release.
 
 | Cell      | Function                                      | State |
 |-----------|-----------------------------------------------|-------|
-| AON_NOR   | always-on two-input NOR, hv pull-up on B      | drawn, DRC and LVS clean |
+| AON_NOR   | always-on two-input NOR, hv pull-up on B      | drawn, DRC and LVS clean, bench |
 | FOOT_SLP  | bimodal footer, hv NMOS from VGND to VSS      | drawn, DRC and LVS clean, bench |
 | CPFF_X1   | retention flip-flop                           | not built |
 | CPFF_X2   | retention flip-flop, two-stage Q driver       | not built |
