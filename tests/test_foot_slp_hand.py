@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_foot_slp_hand.py    FOOT_SLP bench against the hand figures
 # ----------------------------------------------------------------------------
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from cestor import spice
 
-from cestor import spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BENCH = ROOT / "bench/foot_slp.sp"
 SCHEMATIC = ROOT / "cdl/FOOT_SLP.cdl"
