@@ -19,6 +19,16 @@ def units(value):
     return int(round(snap(value) / DBU))
 
 
+def gate_pitch(length):
+    """Centre-to-centre distance of the gates of one Activ, a contact between each pair."""
+    return kit.rule("Cnt.a") + 2 * kit.rule("Cnt.f") + length
+
+
+def activ_length(fingers, length):
+    """Length along x of the Activ that Slice.mos draws."""
+    return 2 * kit.rule("Cnt.c") + kit.rule("Cnt.a") + fingers * gate_pitch(length)
+
+
 class Slice:
     """One row cell on CoreSite, drawn from its lower left corner."""
 
@@ -144,8 +154,8 @@ class Slice:
             raise ValueError(f"{self.name}: gate length {length} um is under the kit's {shortest} um")
         if width < kit.rule("Act.a") - 1e-9:
             raise ValueError(f"{self.name}: width {width} um is under the kit's Activ width")
-        pitch = size + 2 * to_gate + length
-        x1 = x0 + 2 * enclosure + size + fingers * pitch
+        pitch = gate_pitch(length)
+        x1 = x0 + activ_length(fingers, length)
         y1 = y0 + width
         activ = (snap(x0), snap(y0), snap(x1), snap(y1))
         self.box("Activ", *activ)

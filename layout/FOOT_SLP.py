@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from cestor import cdl, kit, template
-from cestor.draw import Slice, snap
+from cestor.draw import Slice, activ_length, snap
 
 NAME = "FOOT_SLP"
 SITES = 39
@@ -29,9 +29,7 @@ def build():
 
     # switch fingers, centred
     size = kit.rule("Cnt.a")
-    pitch = size + 2 * kit.rule("Cnt.f") + switch.um("l")
-    length = 2 * kit.rule("Cnt.c") + size + fingers * pitch
-    x0 = snap((cell.width - length) / 2)
+    x0 = snap((cell.width - activ_length(fingers, switch.um("l"))) / 2)
     y0 = span[0]
     nets = ["VSS" if k % 2 == 0 else "VGND" for k in range(fingers + 1)]
     device = cell.mos("n", x0, y0, finger_width, switch.um("l"), fingers, nets, thick=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cestor import kit, template
-from cestor.draw import DBU, Slice, snap
+from cestor.draw import DBU, Slice, activ_length, snap
 
 NAME = "ISO_ACCEPT"
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -27,12 +27,6 @@ BAND_MARGIN = 0.10
 
 # how far the ring_narrow control breaks nmosi.c and nmosi.d
 SHORT = 0.10
-
-
-def activ_length(fingers):
-    """Activ length along x of a device drawn by Slice.mos."""
-    size = kit.rule("Cnt.a")
-    return 2 * kit.rule("Cnt.c") + size + fingers * (size + 2 * kit.rule("Cnt.f") + LENGTH)
 
 
 def gate_contact_below(cell, gate, activ_y0, net):
@@ -71,12 +65,12 @@ def build(layout=None, band_margin=BAND_MARGIN, checked=True):
     tap_x1 = snap(tap_x0 + size + 2 * kit.rule("Cnt.c"))
     tap_psd = tap_x1 + kit.rule("pSD.c1")
     nmos_x0 = snap(max(tap_x1 + kit.rule("Act.b"), tap_psd + kit.rule("pSD.d")))
-    nmos_x1 = snap(nmos_x0 + activ_length(1))
+    nmos_x1 = snap(nmos_x0 + activ_length(1, LENGTH))
     hole_x1 = snap(nmos_x1 + max(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c")))
     nbulay_x1 = snap(hole_x1 + template.WIDE_BAND + band_margin)
     mpa_x0 = snap(hole_x1 + kit.rule("NW.c"))
     mpb_x0 = snap(nbulay_x1 + template.THIN_PPLUS_NBULAY_CLEARANCE)
-    mpb_x1 = mpb_x0 + activ_length(1)
+    mpb_x1 = mpb_x0 + activ_length(1, LENGTH)
     # kit cells carry pSD 0.07 um past their sides, so keep pSD.b from that overhang
     edge = mpb_x1 + kit.rule("pSD.c") + kit.rule("pSD.b") + template.PSD_SIDE_OVERHANG
     sites = math.ceil(edge / template.SITE_WIDTH - 1e-9)

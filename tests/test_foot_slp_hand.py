@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_foot_slp_hand.py    FOOT_SLP bench against the hand figures
 # ----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
 
-from cestor import spice
+from cestor import cdl, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -17,7 +18,7 @@ CASES = ROOT / "tests/cases"
 # ------------------------------------------------------------ hand values ---
 
 # Survey of a 1 um sg13_hv_nmos at l = 0.45 um, scaled to the 40 um switch
-GATE_UM = 40
+GATE_UM = cdl.subcircuit(SCHEMATIC, "FOOT_SLP").device("MS").um("w")
 SURVEY = {
     "tt": {"ron_kohm_um": 4.8,  "leak_pa_um": 0.038},
     "ss": {"ron_kohm_um": 10.5, "leak_pa_um": 4.3},
@@ -50,6 +51,12 @@ def test_figure_near_hand(printed, figure):
     expected = hand(corner)[figure]
     ratio = values[figure] / expected
     assert abs(ratio - 1) <= TOLERANCE, f"{figure} at {corner} is {values[figure]:.4g}, hand {expected:.4g}, ratio {ratio:.3f}"
+
+
+def test_bench_width_is_the_schematic_width():
+    # signoff runs the deck on the extracted netlist, so the deck carries its own copy
+    found = re.findall(r"(?m)^let gate_um = (\S+)$", BENCH.read_text())
+    assert found and float(found[0]) == GATE_UM
 
 
 def test_corners_as_specified():
