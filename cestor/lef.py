@@ -13,6 +13,9 @@ METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 POWER = {"VDD": "POWER", "VSS": "GROUND", "VGND": "GROUND"}
 
+# first line of every LEF; it names no path, so a rebuilt LEF equals the committed one
+HEADER = "# Written by cestor.lef from the GDS and the CDL of {name}; do not edit"
+
 
 class LefError(RuntimeError):
     pass
@@ -124,7 +127,8 @@ def write(gds, cdl, name, row=True):
         template.sites(width)
         if abs(height - template.ROW_HEIGHT) > 1e-6:
             raise LefError(f"{name}: height {height} um is not the row height {template.ROW_HEIGHT} um")
-    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+    lines = [HEADER.format(name=name),
+             "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}",
              f"  CLASS {'CORE' if row else 'BLOCK'} ;",
              "  ORIGIN 0 0 ;",

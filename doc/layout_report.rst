@@ -5,11 +5,22 @@ Layout report
 1 Method
 ========
 
-Every cell is a row cell on the kit's CoreSite. Its layout source in
+Every cell is drawn on the kit's CoreSite. Its layout source in
 ``layout/`` reads the device sizes from the cell's schematic in ``cdl/`` and
-the template numbers from ``cestor/template.py``. The kit's layer numbers and
-rule values are read at run time from the kit's layer properties and DRC rule
-table by ``cestor/kit.py``, so no kit number is typed into a source.
+the template numbers from ``cestor/template.py``. The template numbers are
+typed once, in ``cestor/template.py``, and some of them are copies of numbers
+that follow from the kit's rules. ``tests/test_template.py`` checks those
+copies against the kit's DRC rule table: the nBuLay span against the iso Activ
+span (nmosi.b at both ends), the tub ring width (nmosi.d), the ring's clearance
+to Activ (nmosi.c), the nBuLay clearance to N+ Activ (NBL.e), also across the
+VSS rail to a kit cell's N+ Activ, the gap between the tubs of two rows that
+face each other (at least NBL.b and under NBL.c), the footer fingers' distance
+to the NWell edge of a mirrored neighbour row, given by the row height and the
+NWell overhang (NW.d1), and the footer's ThickGateOx across the VSS rail
+(TGO.c, TGO.e). The other template numbers, such as the rails, taps, pSD
+edges and tracks, are not checked against the kit. The layer numbers, and the
+rule values that the sources ask for by name, are read at run time from the
+kit's layer properties and DRC rule table by ``cestor/kit.py``.
 
 lclayout is the first choice for placing and routing a cell's transistors. Its
 technology file ``cestor/tech/lclayout_sg13g2.py`` takes every value from the

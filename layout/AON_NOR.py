@@ -7,17 +7,17 @@ from pathlib import Path
 from cestor import cdl, kit, template
 from cestor.draw import Slice
 
-NAME = "AON_NOR"
-SITES = 8
+NAME      = "AON_NOR"
+SITES     = 8
 SCHEMATIC = Path(__file__).parent.parent / "cdl" / f"{NAME}.cdl"
 
 # lowest and highest y of each device row
-NMOS_ROOM = (0.50, 1.44)
+NMOS_ROOM    = (0.50, 1.44)
 LV_PMOS_ROOM = (2.10, 3.30)
 HV_PMOS_ROOM = (2.37, 3.01)
-BRIDGE = (1.62, 1.92)
-Y_JOG = (1.45, 1.65)
-N1_LINK = 0.20
+BRIDGE       = (1.62, 1.92)
+Y_JOG        = (1.45, 1.65)
+N1_LINK      = 0.20
 
 
 def span(device, room):
@@ -33,7 +33,7 @@ def build():
     mna_device, mnb_device = schematic.device("MNA"), schematic.device("MNB")
     if (mna_device.um("w"), mna_device.um("l")) != (mnb_device.um("w"), mnb_device.um("l")):
         raise ValueError(f"{NAME}: MNA and MNB share one Activ and must be equal")
-    nmos_span = span(mna_device, NMOS_ROOM)
+    nmos_span    = span(mna_device, NMOS_ROOM)
     lv_pmos_span = span(mpa_device, LV_PMOS_ROOM)
     hv_pmos_span = span(mp1_device, HV_PMOS_ROOM)
 

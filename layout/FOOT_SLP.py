@@ -8,34 +8,34 @@ from pathlib import Path
 from cestor import cdl, kit, template
 from cestor.draw import Slice, activ_length, snap
 
-NAME = "FOOT_SLP"
-SITES = 39
+NAME      = "FOOT_SLP"
+SITES     = 39
 SCHEMATIC = Path(__file__).parent.parent / "cdl" / f"{NAME}.cdl"
 
 SC_TRACK = 0
-STRIP = (0.38, 0.68)
-BUS = (2.96, 3.26)
+STRIP    = (0.38, 0.68)
+BUS      = (2.96, 3.26)
 
 
 def build():
-    switch = cdl.subcircuit(SCHEMATIC, NAME).device("MS")
-    fingers = switch.fingers
+    switch       = cdl.subcircuit(SCHEMATIC, NAME).device("MS")
+    fingers      = switch.fingers
     finger_width = round(switch.um("w") / fingers, 3)
-    span = template.FOOTER_FINGER_SPAN
+    span         = template.FOOTER_FINGER_SPAN
     if finger_width > span[1] - span[0] + 1e-9:
         raise ValueError(f"{NAME}: fingers of {finger_width} um do not fit between y = {span[0]} and {span[1]}")
     cell = Slice(NAME, SITES)
     cell.frame(nwell=False, ntap=False)
 
     # switch fingers, centred
-    size = kit.rule("Cnt.a")
-    x0 = snap((cell.width - activ_length(fingers, switch.um("l"))) / 2)
-    y0 = span[0]
-    nets = ["VSS" if k % 2 == 0 else "VGND" for k in range(fingers + 1)]
+    size   = kit.rule("Cnt.a")
+    x0     = snap((cell.width - activ_length(fingers, switch.um("l"))) / 2)
+    y0     = span[0]
+    nets   = ["VSS" if k % 2 == 0 else "VGND" for k in range(fingers + 1)]
     device = cell.mos("n", x0, y0, finger_width, switch.um("l"), fingers, nets, thick=True)
 
     # gate strip and SC pin
-    sc_x = template.track_x(SC_TRACK)
+    sc_x      = template.track_x(SC_TRACK)
     last_gate = device["gates"][-1][1]
     cell.box("GatPoly", sc_x - 0.15, STRIP[0], last_gate, STRIP[1])
     for gx0, gx1 in device["gates"]:
@@ -59,7 +59,7 @@ def build():
             drains.append(x)
 
     vgnd_x = template.track_x(template.VGND_TRACK)
-    via_y = snap((BUS[0] + BUS[1]) / 2)
+    via_y  = snap((BUS[0] + BUS[1]) / 2)
     cell.box("Metal1", vgnd_x - 0.15, BUS[0], drains[-1] + size / 2, BUS[1])
     cell.via1(vgnd_x, via_y)
     cell.pin("Metal2", "VGND", vgnd_x - half, template.SUPPLY_PIN_SPAN[0], vgnd_x + half, template.SUPPLY_PIN_SPAN[1])

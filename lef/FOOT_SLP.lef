@@ -1,3 +1,4 @@
+# Written by cestor.lef from the GDS and the CDL of FOOT_SLP; do not edit
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

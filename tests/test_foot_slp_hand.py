@@ -17,19 +17,30 @@ CASES = ROOT / "tests/cases"
 
 # ------------------------------------------------------------ hand values ---
 
-# Survey of a 1 um sg13_hv_nmos at l = 0.45 um, scaled to the 40 um switch
+# Survey of a 1 um sg13_hv_nmos at l = 0.45 um, scaled to the 40 um switch.
+# At the VGND limit of 0.1 VDD the survey has a figure at ss only, so a single
+# 1 um device simulated apart from the bench (SINGLE) gives the hand value at
+# both corners, and is held to the survey's figure at ss.
 GATE_UM = cdl.subcircuit(SCHEMATIC, "FOOT_SLP").device("MS").um("w")
-SURVEY = {
+SINGLE  = CASES / "hv_nmos_ron.sp"
+SURVEY  = {
     "tt": {"ron_kohm_um": 4.8,  "leak_pa_um": 0.038},
-    "ss": {"ron_kohm_um": 10.5, "leak_pa_um": 4.3},
+    "ss": {"ron_kohm_um": 10.5, "leak_pa_um": 4.3,   "ron_limit_kohm_um": 11.8},
 }
 TOLERANCE = 0.25
 
 
-def hand(corner):
+def single_ron(corner, folder):
+    deck = spice.wrap(f"single hv NMOS at {corner['name']}", corner, "", SINGLE.read_text())
+    return spice.figure(spice.run(deck, folder, "hv_nmos_ron.sp"), "single_ron_kohm_um")
+
+
+def hand(corner, single=None):
     values = dict(SURVEY[corner])
     values["ron_ohm"] = values["ron_kohm_um"] * 1e3 / GATE_UM
     values["leak_pa"] = values["leak_pa_um"] * GATE_UM
+    if single is not None:
+        values["ron_limit_kohm_um"] = single
     return values
 
 
@@ -42,15 +53,22 @@ def printed(request, tmp_path_factory):
     cells = spice.cdl_to_spice(SCHEMATIC.read_text())
     deck = spice.wrap(f"FOOT_SLP schematic bench at {name}", corner, cells, BENCH.read_text())
     text = spice.run(deck, tmp_path_factory.mktemp(f"foot_slp_{name}"), "foot_slp.sp")
-    return name, spice.figures(text, hand(name))
+    single = single_ron(corner, tmp_path_factory.mktemp(f"single_{name}"))
+    return name, spice.figures(text, hand(name, single)), single
 
 
-@pytest.mark.parametrize("figure", ["ron_kohm_um", "leak_pa_um", "ron_ohm", "leak_pa"])
+@pytest.mark.parametrize("figure", ["ron_kohm_um", "ron_limit_kohm_um", "leak_pa_um", "ron_ohm", "leak_pa"])
 def test_figure_near_hand(printed, figure):
-    corner, values = printed
-    expected = hand(corner)[figure]
+    corner, values, single = printed
+    expected = hand(corner, single)[figure]
     ratio = values[figure] / expected
     assert abs(ratio - 1) <= TOLERANCE, f"{figure} at {corner} is {values[figure]:.4g}, hand {expected:.4g}, ratio {ratio:.3f}"
+
+
+def test_single_device_agrees_with_the_survey_at_ss(printed):
+    corner, _, single = printed
+    if corner == "ss":
+        assert abs(single / SURVEY["ss"]["ron_limit_kohm_um"] - 1) <= 0.05, f"single device {single:.3g} kOhm um"
 
 
 def test_bench_width_is_the_schematic_width():
