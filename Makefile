@@ -12,6 +12,7 @@ VENV         := build/venv
 PY           := $(VENV)/bin/python
 
 CELLS        := AON_NOR FOOT_SLP
+TUB_CELLS    := CPFF_X1 CPFF_X2 CPLT_X1
 GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef)
 
@@ -40,8 +41,9 @@ build/gds/%.gds: layout/%.py cestor/*.py | setup
 
 views: $(LEF)
 
+# A tub slice abuts its own kind only aligned, so its LEF is a block.
 build/lef/%.lef: build/gds/%.gds cdl/%.cdl cestor/lef.py
-	$(PY) -m cestor.lef $< cdl/$*.cdl $* $@
+	$(PY) -m cestor.lef $(if $(filter $*,$(TUB_CELLS)),--block) $< cdl/$*.cdl $* $@
 
 # Committed LEF is renewed by hand after a layout change.
 lef-update: views
@@ -54,20 +56,30 @@ signoff: views
 
 # ------------------------------------------------------------- acceptance ---
 
-ACCEPT     := build/acceptance
-KIT_TECH   := $(PDK_ROOT)/$(PDK)/libs.tech
-RUN_DRC    := $(PY) $(KIT_TECH)/klayout/tech/drc/run_drc.py --mp=1 --no_density
-RUN_LVS    := $(PY) $(KIT_TECH)/klayout/tech/lvs/run_lvs.py --run_mode=deep
-CLEAN_DRC  := stack4_strap neighbours_fill_2 neighbours_dfrbpq_1
-MARKERS     = echo "$(1): $$(grep -c '<item>' $(1)) markers"; (grep -o "<category>[^<]*</category>" $(1) || true) | sort | uniq -c
+ACCEPT       := build/acceptance
+KIT_TECH     := $(PDK_ROOT)/$(PDK)/libs.tech
+RUN_DRC      := $(PY) $(KIT_TECH)/klayout/tech/drc/run_drc.py --mp=1 --no_density
+RUN_LVS      := $(PY) $(KIT_TECH)/klayout/tech/lvs/run_lvs.py --run_mode=deep
+MAGIC        := magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc cestor/tech/extract_devices.tcl
+MAGIC_ROWS   := inv_row_0 inv_row_1 inv_row_2
+MARKERS       = echo "$(1): $$(grep -c '<item>' $(1)) markers"; (grep -o "<category>[^<]*</category>" $(1) || true) | sort | uniq -c
 
-.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-controls
+# $(call DRC,folder,name): kit DRC of folder/name.gds with top cell NAME, into
+# a fresh run folder, so that a crash leaves no report behind to be read
+DRC           = rm -rf $(ACCEPT)/drc/$(2); $(RUN_DRC) --path=$(1)/$(2).gds --topcell=$$(echo $(2) | tr a-z A-Z) \
+                --run_dir=$(ACCEPT)/drc/$(2) > $(ACCEPT)/drc/$(2).out 2>&1
 
-acceptance: accept-models accept-drc accept-lvs accept-signoff
+# $(call EXTRACT,folder,name): Magic device list of a flat layout
+EXTRACT       = CESTOR_GDS=$(1)/$(2).gds CESTOR_TOP=$$(echo $(2) | tr a-z A-Z) CESTOR_OUT=$(ACCEPT)/extract/$(2) \
+                $(MAGIC) < /dev/null > $(ACCEPT)/extract/$(2).log 2>&1
 
-build/gds/ISO_ACCEPT.gds: layout/ISO_ACCEPT.py cestor/*.py | setup
+.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-magic accept-controls
+
+acceptance: accept-models accept-drc accept-lvs accept-signoff accept-magic
+
+build/gds/ISO_ACCEPT.gds: layout/ISO_ACCEPT.py cestor/*.py build/gds/FOOT_SLP.gds | setup
 	@mkdir -p $(@D) $(ACCEPT)
-	$(PY) layout/ISO_ACCEPT.py $@ $(ACCEPT)
+	$(PY) layout/ISO_ACCEPT.py $@ $(ACCEPT) build/gds/FOOT_SLP.gds
 
 accept-models:
 	@mkdir -p $(ACCEPT)/ngspice
@@ -76,17 +88,16 @@ accept-models:
 	grep -E '^(id|vth)_' $(ACCEPT)/ngspice/body_effect.log
 	awk '$$1 == "vth_shift" { shift = $$3 } END { exit !(shift > 0) }' $(ACCEPT)/ngspice/body_effect.log
 
-# run_drc.py exits 1 on any marker. The stack without a strap must fail on
-# NBL.c, and every other layout must be clean.
+# run_drc.py exits 1 on any marker. The slice and the allowed arrays must be
+# clean; each control island must fail on the rules named for it.
 accept-drc: build/gds/ISO_ACCEPT.gds
 	@mkdir -p $(ACCEPT)/drc
-	$(RUN_DRC) --path=$< --topcell=ISO_ACCEPT --run_dir=$(ACCEPT)/drc/ISO_ACCEPT > $(ACCEPT)/drc/ISO_ACCEPT.out 2>&1
-	for name in $(CLEAN_DRC); do \
-	  $(RUN_DRC) --path=$(ACCEPT)/$$name.gds --topcell=$${name^^} --run_dir=$(ACCEPT)/drc/$$name > $(ACCEPT)/drc/$$name.out 2>&1; \
-	done
-	! $(RUN_DRC) --path=$(ACCEPT)/stack4.gds --topcell=STACK4 --run_dir=$(ACCEPT)/drc/stack4 > $(ACCEPT)/drc/stack4.out 2>&1
-	grep -q "'NBL.c'" $(ACCEPT)/drc/stack4/*_full.lyrdb
-	for report in $(ACCEPT)/drc/*/*_full.lyrdb; do $(call MARKERS,$$report); done
+	$(call DRC,build/gds,ISO_ACCEPT)
+	$(call DRC,$(ACCEPT),arrays)
+	$(call DRC,$(ACCEPT),controls) || true
+	$(PY) -m cestor.markers $(ACCEPT)/drc/arrays/arrays_ARRAYS_full.lyrdb $(ACCEPT)/arrays.islands.json
+	$(PY) -m cestor.markers $(ACCEPT)/drc/controls/controls_CONTROLS_full.lyrdb $(ACCEPT)/controls.islands.json \
+	  --misses signoff/pending
 
 # run_lvs.py exits with 0 on a mismatch too, so its summary line is read.
 accept-lvs: build/gds/ISO_ACCEPT.gds
@@ -96,12 +107,20 @@ accept-lvs: build/gds/ISO_ACCEPT.gds
 
 # signoff extract removes its netlist when a match fails, so a copy is kept.
 accept-signoff: build/gds/ISO_ACCEPT.gds
-	$(PY) -m cestor.lef $< cdl/ISO_ACCEPT.cdl ISO_ACCEPT $(ACCEPT)/ISO_ACCEPT.lef
+	$(PY) -m cestor.lef --block $< cdl/ISO_ACCEPT.cdl ISO_ACCEPT $(ACCEPT)/ISO_ACCEPT.lef
 	signoff extract signoff/iso_accept.toml ISO_ACCEPT
 	cp build/extracted/ISO_ACCEPT.spice $(ACCEPT)/ISO_ACCEPT.extracted.spice
 	grep -E '^X.* sg13_lv_(nmos|pmos) ' $(ACCEPT)/ISO_ACCEPT.extracted.spice
 	! grep -qi pnpmpa $(ACCEPT)/ISO_ACCEPT.extracted.spice
 	signoff run signoff/iso_accept.toml --only lvs,drc | tee $(ACCEPT)/signoff.out
+
+# Every PMOS under the inverter rows must come back as sg13_lv_pmos.
+accept-magic: build/gds/ISO_ACCEPT.gds
+	@mkdir -p $(ACCEPT)/extract
+	for name in $(MAGIC_ROWS); do \
+	  $(call EXTRACT,$(ACCEPT)/magic,$$name); \
+	  $(PY) -m cestor.devices $(ACCEPT)/extract/$$name/$${name^^}.spice --pmos $$(cat $(ACCEPT)/magic/$$name.pmos); \
+	done
 
 # Each control breaks the slice once and must be refused.
 accept-controls: build/gds/ISO_ACCEPT.gds
@@ -114,6 +133,9 @@ accept-controls: build/gds/ISO_ACCEPT.gds
 	grep 'Comparison mode: FAIL' $(ACCEPT)/controls/lvs.out
 	sed 's#build/gds/{cell}#$(ACCEPT)/controls/band_exact/{cell}#' signoff/iso_accept.toml > $(ACCEPT)/controls/band_exact.toml
 	! signoff extract $(ACCEPT)/controls/band_exact.toml ISO_ACCEPT
+	@mkdir -p $(ACCEPT)/extract
+	$(call EXTRACT,$(ACCEPT)/magic_controls,band_exact_inv_row)
+	$(PY) -m cestor.devices $(ACCEPT)/extract/band_exact_inv_row/BAND_EXACT_INV_ROW.spice --expect-pnp
 
 # ------------------------------------------------------------------ tests ---
 

@@ -29,6 +29,11 @@ def activ_length(fingers, length):
     return 2 * kit.rule("Cnt.c") + kit.rule("Cnt.a") + fingers * gate_pitch(length)
 
 
+def psd_side_clearance():
+    """Least distance from a side for pSD that does not reach past it."""
+    return kit.rule("pSD.b") + template.PSD_SIDE_OVERHANG
+
+
 class Slice:
     """One row cell on CoreSite, drawn from its lower left corner."""
 
@@ -41,6 +46,7 @@ class Slice:
         self.cell = self.layout.create_cell(name)
         self.width = round(sites * template.SITE_WIDTH, 3)
         self.pins = {}
+        self.tubs = []
 
     # -------------------------------------------------------- shapes ---
 
@@ -188,6 +194,16 @@ class Slice:
             self.box("ThickGateOx", *oxide)
         return {"columns": columns, "gates": gates, "activ": activ, "spans": spans}
 
+    def gate_contact_below(self, gate, activ_y0, net, pin_bottom):
+        """Poly contact under a gate of an Activ starting at activ_y0, with a Metal1 pin down to pin_bottom."""
+        size = kit.rule("Cnt.a")
+        drop = max(kit.rule("Cnt.e"), kit.rule("Gat.d") + kit.rule("Cnt.d")) + size / 2
+        x, y = snap((gate[0] + gate[1]) / 2), snap(activ_y0 - drop)
+        self.box("GatPoly", gate[0], y, gate[1], activ_y0)
+        self.poly_contact(x, y)
+        top = y + size / 2 + kit.rule("M1.c1")
+        self.pin("Metal1", net, x - size / 2, pin_bottom, x + size / 2, top)
+
     # ----------------------------------------------------------- tub ---
 
     def tub(self, activ_x0, activ_x1, nbulay_x0=None, nbulay_x1=None):
@@ -196,24 +212,25 @@ class Slice:
         The NWell drawn so far is opened over the well and carried down over the
         nBuLay as a closed ring.  Returns the nBuLay and hole boxes.
         """
-        enclosure = kit.rule("nmosi.b")
         clearance = max(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c"))
         ring = max(template.TUB_RING_WIDTH, kit.rule("nmosi.d"))
         activ_y0, activ_y1 = template.ISO_ACTIV_SPAN
         y0, y1 = template.NBULAY_SPAN
-        x0 = snap(activ_x0 - enclosure) if nbulay_x0 is None else nbulay_x0
-        x1 = snap(activ_x1 + enclosure) if nbulay_x1 is None else nbulay_x1
+        x0 = snap(activ_x0 - clearance - ring) if nbulay_x0 is None else nbulay_x0
+        x1 = snap(activ_x1 + clearance + ring) if nbulay_x1 is None else nbulay_x1
 
         # template and kit limits
         side = template.NBULAY_SIDE_CLEARANCE
         if x0 < side - 1e-6 or x1 > self.width - side + 1e-6:
             raise ValueError(f"{self.name}: nBuLay from x = {x0} to {x1} is within {side} um of a side")
-        for low, high, what in ((x0, activ_x0, "left"), (activ_x1, x1, "right"),
-                                (y0, activ_y0, "bottom"), (activ_y1, y1, "top")):
-            if high - low < enclosure - 1e-6:
+        for low, high, what, least in ((x0, activ_x0, "left", ring), (activ_x1, x1, "right", ring),
+                                       (y0, activ_y0, "bottom", kit.rule("nmosi.d")),
+                                       (activ_y1, y1, "top", ring)):
+            if high - low < kit.rule("nmosi.b") - 1e-6:
                 raise ValueError(f"{self.name}: nBuLay encloses the iso Activ by {high - low:.3f} um on the {what}")
-            if high - low - clearance < ring - 1e-6:
-                raise ValueError(f"{self.name}: NWell ring is {high - low - clearance:.3f} um on the {what}")
+            if high - low - clearance < least - 1e-6:
+                raise ValueError(f"{self.name}: NWell ring is {high - low - clearance:.3f} um on the {what}, "
+                                 f"under {least} um")
 
         nbulay = (x0, y0, x1, y1)
         hole = (snap(activ_x0 - clearance), snap(activ_y0 - clearance),
@@ -230,7 +247,9 @@ class Slice:
         for polygon in well.each():
             for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                 self.cell.shapes(layer).insert(piece.bbox())
-        return {"nbulay": nbulay, "hole": hole}
+        tub = {"nbulay": nbulay, "hole": hole}
+        self.tubs.append(tub)
+        return tub
 
     def tub_tap(self, x0, x1):
         """p+ body tap on the iso Activ rows; returns the Metal1 span of its contacts."""
@@ -244,6 +263,40 @@ class Slice:
         self.box("pSD", x0 - side, y0 - reach, x1 + side, y1 + reach)
         enclosure = kit.rule("Cnt.c")
         return self.contact_column((x0 + x1) / 2, y0 + enclosure, y1 - enclosure)
+
+    def check_thin_pplus(self):
+        """Refuse thin p+ near a tub unless it lies wholly on a wide NWell and nBuLay band."""
+        def shapes(name):
+            return db.Region(self.cell.shapes(self.index(name)))
+
+        nwell = shapes("NWell")
+        thin = (shapes("Activ") & shapes("pSD") & nwell) - shapes("ThickGateOx")
+        half = units(template.WIDE_BAND / 2)
+        reach = units(template.THIN_PPLUS_NBULAY_CLEARANCE) - 1
+        for tub in self.tubs:
+            nbulay = db.Region(db.Box(*(units(v) for v in tub["nbulay"])))
+            band = nwell & nbulay
+            wide = band.sized(-half).sized(half) & band
+            near = (thin - thin.inside(wide)).interacting(nbulay.sized(reach))
+            if not near.is_empty():
+                raise ValueError(f"{self.name}: thin p+ at {near.bbox().to_dtype(DBU)} is near a narrow tub band")
+
+    # --------------------------------------------------------- sides ---
+
+    def check_psd_sides(self):
+        """Refuse pSD that stops short of a side by less than psd_side_clearance().
+
+        The kit's cells carry pSD 0.07 um past their sides, so pSD of a slice
+        either does the same or keeps pSD.b from that overhang.
+        """
+        clearance = psd_side_clearance()
+        width = units(self.width)
+        for polygon in db.Region(self.cell.shapes(self.index("pSD"))).merged().each():
+            box = polygon.bbox()
+            for gap, what in ((box.left, "left"), (width - box.right, "right")):
+                if 0 < gap < units(clearance):
+                    raise ValueError(f"{self.name}: pSD at {box.to_dtype(DBU)} is {gap * DBU:.3f} um "
+                                     f"from the {what} side, under {clearance:.2f} um")
 
     def inside_half_space(self, box, space, name):
         """Keep a shape half its spacing rule inside the frame, so that any abutted copy keeps the rule."""

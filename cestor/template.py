@@ -7,46 +7,53 @@
 
 ROW_HEIGHT = 3.78
 SITE_WIDTH = 0.48
-SITE_NAME = "CoreSite"
+SITE_NAME  = "CoreSite"
 
 VSS_RAIL = (-0.22, 0.22)
 VDD_RAIL = (3.56, 4.00)
 
-PTAP_ACTIV = (-0.15, 0.15)
-NTAP_ACTIV = (3.63, 3.93)
-PTAP_PSD = (-0.18, 0.18)
+PTAP_ACTIV        = (-0.15, 0.15)
+NTAP_ACTIV        = (3.63, 3.93)
+PTAP_PSD          = (-0.18, 0.18)
 PSD_SIDE_OVERHANG = 0.07
 
-NWELL_BOTTOM = 1.75
-PMOS_PSD = (1.76, 3.60)
-NWELL_OVERHANG = 0.39
+NWELL_BOTTOM        = 1.75
+PMOS_PSD            = (1.76, 3.60)
+NWELL_OVERHANG      = 0.39
 NWELL_SIDE_OVERHANG = 0.24
 
 # -------------------------------------------------------------- tracks ---
 
-TRACK_OFFSET = 0.24
-TRACK_PITCH = 0.48
-VGND_TRACK = 1
-VBN_TRACK = 3
-CLK_TRACK = 5
-SC_FF_TRACK = 7
-TRACK_OWNERS = {VGND_TRACK: "VGND", VBN_TRACK: "VBN", CLK_TRACK: "CLK", SC_FF_TRACK: "SC_FF"}
-SUPPLY_PIN_SPAN = (0.50, 3.28)
+TRACK_OFFSET          = 0.24
+TRACK_PITCH           = 0.48
+VGND_TRACK            = 1
+VBN_TRACK             = 3
+CLK_TRACK             = 5
+SC_FF_TRACK           = 7
+TRACK_OWNERS          = {VGND_TRACK: "VGND", VBN_TRACK: "VBN", CLK_TRACK: "CLK", SC_FF_TRACK: "SC_FF"}
+SUPPLY_PIN_SPAN       = (0.50, 3.28)
 METAL2_EDGE_CLEARANCE = 0.30
 
 # ------------------------------------------------------------------ tub ---
 
-NBULAY_SPAN = (0.82, 3.93)
-NBULAY_SIDE_CLEARANCE = 1.0
-NBULAY_NACTIV_CLEARANCE = 1.0
-ISO_ACTIV_SPAN = (2.06, 2.69)
-TUB_RING_WIDTH = 0.62
-TUB_RING_ACTIV_CLEARANCE = 0.39
+# The kit's DRC deck adds nBuLay under merged NWell, sized by -1.495 um and
+# then +0.495 um, so its band starts 1.0 um inside every NWell edge and every
+# opening.  Rows that share a VDD rail merge their NWell into such a band, so
+# the ring over the drawn nBuLay is 1.0 um wherever the band can reach it (the
+# sides and the top, 0.30 um past the top edge).  Below the opening the ring is
+# too narrow for the derivation, and 0.85 um keeps NBL.e across the VSS rail.
+TUB_RING_WIDTH              = 1.0
+NBULAY_SPAN                 = (0.82, 4.08)
+NBULAY_SIDE_CLEARANCE       = 1.0
+NBULAY_NACTIV_CLEARANCE     = 1.0
+ISO_ACTIV_SPAN              = (2.06, 2.69)
+TUB_RING_ACTIV_CLEARANCE    = 0.39
 THIN_PPLUS_NBULAY_CLEARANCE = 1.05
+NACTIV_VSS_CLEARANCE        = 0.18
+
 # Magic reads p+ on a band of exactly this width as a pnpMPA, so a band under
 # thin-oxide p+ must be wider.
 WIDE_BAND = 2.28
-NACTIV_VSS_CLEARANCE = 0.18
 
 # -------------------------------------------------------------- footers ---
 

@@ -195,12 +195,74 @@ steps and found the case below in the sign-off abutment check.
    * - A1
      - Two tub cells in rows that share a VDD rail fail NBL.b. The kit deck
        adds nBuLay 1.0 um inside a merged NWell wider than about 3 um, which
-       leaves a 0.15 um gap to the template's 0.85 um side ring, and tubs at
-       different x offsets leave gaps under 1.5 um.
+       leaves a 0.15 um gap to a 0.85 um side ring, and tubs at different x
+       offsets leave gaps under 1.5 um.
      - high
-     - Side rings of at least 1.0 um over the nBuLay, and tubs aligned in x
-       or 1.5 um apart across a VDD rail. This changes the tub template and
-       goes through review with CPFF_X1, the first cell with a tub.
-     - ``signoff run signoff/iso_accept.toml --only abutment`` (7 NBL.b
-       markers now). CPFF_X1 abutment: not yet run
-       (``plan:template:tub_across_vdd``).
+     - Template T2 (ring of 1.0 um on the sides and the top, nBuLay up to
+       y = 4.08 um), and the placement rule of the plan's section 5.1, by
+       which tub slices are blocks that the tiler aligns.
+     - ``make acceptance``: the ``self`` island (aligned across VDD, every
+       offset across VSS) is clean, ``over_vdd_1`` fails on NBL.b
+       (``doc/isolated_nmos.rst``, section 9). COL16 DRC: not yet run.
+
+4 Revision of the tub abutment
+==============================
+
+The plan's section on the tub was revised from kit DRC runs on abutment
+arrays, and a fresh reading of the revision found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The block would place CPFF_X2, CPLT_X1, FOOT_TRI and DECAP in its
+       control logic, where OpenROAD knows no placement rule, and FOOT_TRI
+       under a tub across VDD breaks NBL.e.
+     - high
+     - Tub slices are never placed by OpenROAD. Signoff judges them as
+       blocks (row = false), COL16 is their array, and the rule names the
+       footers and DECAP.
+     - ``signoff/cestor.toml`` lists the three tub slices with row = false.
+       The ``footer_over_vdd`` island fails on NBL.e in ``make acceptance``.
+       Routed-block DRC: not yet run.
+   * - R2-2
+     - The acceptance demanded no marker on every abutment array, which
+       would have called the common p-well fallback.
+     - high
+     - Only the allowed pairs must be clean, and the forbidden pairs are
+       controls that must fail.
+     - ``make acceptance``: the ``arrays`` layout has no marker, and the
+       ``controls`` layout is judged island by island by ``cestor.markers``
+       (``doc/isolated_nmos.rst``, section 9). ``over_vdd_6`` gives no
+       marker and is listed in ``signoff/pending``.
+   * - R2-3
+     - A pending row on signoff's abutment item would hide any new
+       abutment fault of the slices without a tub.
+     - high
+     - No pending row on abutment for a drawn cell. The tub slices leave
+       the pairing as blocks and keep every other check.
+     - ``signoff run``: the abutment items of AON_NOR and FOOT_SLP pass,
+       and the only abutment rows left in ``signoff/pending`` are those of
+       slices not drawn yet.
+   * - R2-4
+     - Two tubs across a VSS rail are clean only when the VDD rails of both
+       rows are one net (NBL.c 3.2 um between nets).
+     - medium
+     - The tiler and the block join every VDD rail.
+     - ``make acceptance``: the ``self`` island with strapped VDD rails is
+       clean, and the unstrapped ``stack4`` island fails on NBL.c. COL16
+       DRC: not yet run.
+   * - R2-5
+     - The tub diode of T2 (6.30 by 3.26 um) is about 90 pA at ss, so a bit
+       leaks 212 to 235 pA in sleep against about 110 pA.
+     - medium
+     - Figures updated, and the standby study works on the footer share,
+       the tub area and the inner pass gates. A row still missed after three
+       recorded attempts stays pending, marked out of reach.
+     - bench/standby.sp: not yet run (``plan:study:standby_parts``).

@@ -9,9 +9,11 @@ ISO_ACCEPT is a row cell of 19 sites (9.12 um by 3.78 um) on the kit's
 CoreSite. It holds one sg13_lv_nmos in an isolated p-well, the p+ tap of that
 well and two lv PMOS. The well is closed below by nBuLay and on every side by
 an NWell ring drawn over the nBuLay, and its body is the net VBN. Rails, pin
-tracks and NWell follow the slice template. The tub is drawn by
-``Slice.tub()`` and its tap by ``Slice.tub_tap()``, which read every number
-from the template and the kit's rule table.
+tracks and NWell follow the slice template, and the tub is the template's T2
+(section 9). The tub is drawn by ``Slice.tub()`` and its tap by
+``Slice.tub_tap()``, which read every number from the template and the kit's
+rule table. Like every cell with a tub, the slice is a block for sign-off
+(row = false) and abuts its own kind only aligned.
 
 The devices and their nets are listed below.
 
@@ -92,33 +94,33 @@ from the cell's lower left corner.
      - y
      - Governing number
    * - nBuLay
-     - 1.00 to 6.33
-     - 0.82 to 3.93
+     - 1.00 to 6.48
+     - 0.82 to 4.08
      - 1.0 from the sides (NBL.e)
    * - NWell opening over the well
-     - 1.85 to 3.95
+     - 2.00 to 4.10
      - 1.67 to 3.08
      - 0.39 from iso Activ (nmosi.c)
    * - Iso Activ (tap, MN0)
-     - 2.24 to 3.56
+     - 2.39 to 3.71
      - 2.06 to 2.69
-     - 1.24 inside nBuLay (nmosi.b)
+     - 1.24 inside nBuLay below (nmosi.b)
    * - NWell ring over nBuLay
-     - 0.85 left, 2.38 right
-     - 0.85 below and above
-     - at least 0.62 (nmosi.d)
+     - 1.00 left, 2.38 right
+     - 0.85 below, 1.00 above
+     - 1.0 where the derived band reaches (section 9)
    * - MPA p+ Activ
-     - 4.26 to 5.07
+     - 4.41 to 5.22
      - 2.10 to 3.22
      - on a band wider than 2.28
    * - MPB p+ Activ
-     - 7.38 to 8.19
+     - 7.53 to 8.34
      - 2.10 to 3.22
      - 1.05 from nBuLay
    * - MPB pSD
-     - 7.20 to 8.37
+     - 7.35 to 8.52
      - 1.80 to 3.52
-     - 0.75 from the right side (section 8.1)
+     - 0.60 from the right side (section 8.1)
 
 The NWell below y = 1.75 is drawn only over the nBuLay, so the well's ring is
 closed at the bottom by NWell from y = 0.82 to 1.67.
@@ -142,13 +144,13 @@ Each step of the acceptance was answered by a run, with the results below.
      - Id falls by 9.0% at VGS = 1.2 V and by 28.6% at 0.6 V with
        VSB = 0.3 V, threshold rises by 32 mV
    * - Kit DRC
-     - KLayout module 0.29.12, kit deck, main and extra rules
+     - KLayout 0.30.8, kit deck, main and extra rules
      - pass
-     - no marker on the cell, the strapped stack and both kit neighbour
-       layouts. The stack without a strap shows NBL.c, NBL.d and NW.b1,
-       as expected
+     - no marker on the cell and on the arrays of the placement rule. Each
+       forbidden pair fails on its rule, except the pair offset by 2.88 um
+       (section 9)
    * - Kit LVS
-     - KLayout module 0.29.12, kit LVS deck, deep mode
+     - KLayout 0.30.8, kit LVS deck, deep mode
      - pass
      - netlists match, MN0 extracted as sg13_lv_nmos with body VBN
    * - Sign-off LVS
@@ -158,9 +160,9 @@ Each step of the acceptance was answered by a run, with the results below.
        sg13_lv_pmos
 
 All four steps pass, so the fallback of the plan (pass gates in the common
-p-well with the body on VSS) is not called for by this study. The sign-off
-abutment check, which is not one of the four steps, fails on NBL.b for this
-structure (section 8.3).
+p-well with the body on VSS) is not called for by this study. A Magic
+extraction of the slice under rows of sg13g2_inv_1 gives every PMOS as
+sg13_lv_pmos (section 9.3).
 
 3 Models
 ========
@@ -213,51 +215,10 @@ command for the cell was:
        --mp=1 --no_density --path=build/gds/ISO_ACCEPT.gds --topcell=ISO_ACCEPT \
        --run_dir=build/acceptance/drc/ISO_ACCEPT
 
-The test layouts were checked with the same command on
-``build/acceptance/NAME.gds`` and top cell ``NAME`` in capitals. They are
-written by the cell's layout script and are never committed:
-
-* ``stack4``, four rows of the cell, alternate rows flipped about x, with
-  shared rails.
-* ``stack4_strap``, the same with a Metal2 strap on track 0 and a Via1 on
-  each VDD rail, so both VDD rail pairs are one net.
-* ``neighbours_fill_2`` and ``neighbours_dfrbpq_1``, the cell between two
-  copies of the kit cell over a row of that kit cell flipped across the
-  shared VSS rail. The kit cells are read from the kit's GDS at build time.
-
-The markers in each report (``*_full.lyrdb``) are counted below. The run of
-the cell printed ``Rule nmosi.b: 0 error(s)`` for nmosi.b, c, d, f and g and
-for NBL.a, and its log shows NBL.b to NBL.f executed.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 56
-
-   * - Layout
-     - Markers
-     - Rules
-   * - ISO_ACCEPT
-     - 0
-     -
-   * - stack4_strap
-     - 0
-     -
-   * - neighbours_fill_2
-     - 0
-     -
-   * - neighbours_dfrbpq_1
-     - 0
-     -
-   * - stack4
-     - 3
-     - NBL.c 1, NBL.d 1, NW.b1 1, all on the VSS rail between rows 1
-       and 2 (x = 1.00 to 6.33, y = 6.74 to 8.38)
-
-The unstrapped stack fails as it must. The two tubs across the shared VSS
-rail are 1.64 um apart, which NBL.b allows for one net (1.5 um) and NBL.c
-refuses for two (3.2 um). The kit deck joins nets by geometry only, so the
-VDD rails of the two row pairs must be joined by metal wherever such rows
-meet. A power grid that straps every VDD rail does this.
+The run printed ``Rule nmosi.b: 0 error(s)`` for nmosi.b, c, d, f and g and
+for NBL.a, and its log shows NBL.b to NBL.f executed. The report has no
+marker. The abutment arrays are checked with the same command and are
+described in section 9.
 
 5 Kit LVS
 =========
@@ -297,7 +258,7 @@ order is given in the configuration. The runs were:
 
 .. code-block:: sh
 
-   build/venv/bin/python -m cestor.lef build/gds/ISO_ACCEPT.gds cdl/ISO_ACCEPT.cdl \
+   build/venv/bin/python -m cestor.lef --block build/gds/ISO_ACCEPT.gds cdl/ISO_ACCEPT.cdl \
        ISO_ACCEPT build/acceptance/ISO_ACCEPT.lef
    signoff extract signoff/iso_accept.toml ISO_ACCEPT
    signoff run signoff/iso_accept.toml --only lvs,drc
@@ -307,9 +268,9 @@ PMOS come back as sg13_lv_pmos, with no pnpMPA:
 
 .. code-block:: text
 
-   X0 ZB B VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
-   X1 D G VGND VBN sg13_lv_nmos ad=0.2142p pd=1.94u as=0.2142p ps=1.94u w=0.63u l=0.13u pre_layout=0
-   X2 ZA A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+   X0 ZA A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+   X1 ZB B VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+   X2 D G VGND VBN sg13_lv_nmos ad=0.2142p pd=1.94u as=0.2142p ps=1.94u w=0.63u l=0.13u pre_layout=0
 
 The run printed ``PASS lvs 2 of 2 items passed`` (``3 devices and 10 ports
 match``, port order as configured) and ``PASS drc 1 of 1 items passed``. Its
@@ -318,9 +279,9 @@ verdict is ``SIGNOFF PARTIAL``, because ``--only`` left the other checks out.
 7 Controls
 ==========
 
-Three broken copies were checked to show that each step can fail. Each was
+Four broken copies were checked to show that each step can fail. Each was
 refused, as listed below. The broken layouts are written next to the test
-layouts in ``build/acceptance/controls``.
+layouts in ``build/acceptance/controls`` and ``build/acceptance/magic_controls``.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +300,10 @@ layouts in ``build/acceptance/controls``.
    * - Band right of the well exactly 2.28 um wide
      - ``signoff extract`` on a copy of the configuration
      - FAIL, ``pnpmpa: 1 in the layout``, MPA missing
+   * - The same slice under a flipped row of sg13g2_inv_1
+       (``band_exact_inv_row.gds``)
+     - Magic, as in section 9.3
+     - ``pnpmpa 1``, 8 of the 9 PMOS as sg13_lv_pmos
 
 8 Findings
 ==========
@@ -368,36 +333,161 @@ third control shows, so the band must be wider than 2.28 um. ISO_ACCEPT uses
 8.3 Abutment on a shared VDD rail
 ---------------------------------
 
-The nBuLay reaches 0.15 um beyond the top edge, because nmosi.b places it
-1.24 um above the iso Activ at y = 2.69 um. The sign-off abutment check was
-run on the study configuration:
-
-.. code-block:: sh
-
-   signoff run signoff/iso_accept.toml --only abutment
-
-It failed with 7 NBL.b markers, all at VDD rails shared by two rows. Two
-causes were seen:
-
-* Where the NWell of two rows merges across a VDD rail and is wider than
-  about 3 um, the kit deck adds nBuLay that starts 1.0 um from every NWell
-  edge, the well's opening included (kit DRC deck, common derivations). The template ring is 0.85 um on the
-  narrow sides (1.24 less 0.39), so the drawn nBuLay ends 0.15 um short of the
-  added one. This gave 5 of the 7 markers.
-* Tubs of the two rows that are offset sideways leave gaps or notches under
-  1.5 um (0.08 um and 0.54 um in the run).
-
-A one-off variant with the narrow rings widened to 1.0 um, built in the
-scratch area and not kept, left 2 markers, both from sideways offsets. Two
-changes are therefore needed for tub cells in rows that share a VDD rail. The
-side rings must be at least 1.0 um wide over the nBuLay (the nBuLay 1.39 um
-from the iso Activ at the sides), and the tubs of the two rows must be
-aligned in x or kept 1.5 um apart. The sign-off abutment array places cells
-at any offset, and the library's sign-off runs this check on every row cell,
-so the flip-flops with tubs will meet this failure there.
+The first drawing of the slice had a ring of 0.85 um on its narrow sides and
+its nBuLay up to y = 3.93 um. Signoff's abutment check placed it at every
+offset in rows that share a VDD rail and found 7 NBL.b markers there. Five
+came from the nBuLay that the kit deck derives under merged NWell, which
+starts 1.0 um inside every NWell edge and opening and so left a 0.15 um gap to
+the drawn nBuLay. Two came from tubs offset sideways. Template T2 and the
+placement rule of section 9 answer both causes, and the slice is now a block
+that signoff no longer pairs at any offset.
 
 8.4 Exit status of the kit's LVS script
 ---------------------------------------
 
 ``run_lvs.py`` exits with 0 when the netlists do not match, as the second
 control shows. A build step must read its ``Comparison mode`` line.
+
+9 Placement rule
+================
+
+9.1 Rule and reason
+-------------------
+
+A cell with a tub is a bit slice that only the column tiler places. Beside
+any cell and across a VSS rail it may face anything, and a second tub across
+VSS needs the VDD rails of both rows joined by metal. Across a VDD rail it may
+face a kit cell, a slice whose N+ Activ stays 1.0 um or more below its
+nBuLay, or a tub slice aligned with it in x. Footer and DECAP slices, whose N+
+Activ runs up to y = 2.77 um, never face a tub across VDD.
+
+The kit's DRC deck derives nBuLay from NWell by sizing it by -1.495 um and
+then by +0.495 um, and joins the result with the drawn nBuLay before it
+judges NBL.a to NBL.f (IHP-SG13G2 DRC rule deck, common derivations, nBuLay,
+and table 5.3 nBuLay). Two rows that share a VDD rail merge their NWell, so a
+band of derived nBuLay runs along the rail, 1.0 um inside every NWell edge
+and every opening. The tub merges with that band only if its NWell ring is
+1.0 um wide wherever the band reaches it, which is why T2 has rings of 1.0 um
+on the sides and the top and carries its nBuLay up to y = 4.08 um, 0.30 um
+past the top edge. Below the opening the ring stays at 0.85 um, because the
+derivation never reaches there and the nBuLay must keep NBL.e to the kit
+cells' N+ Activ across the VSS rail.
+
+Two tubs across a VDD rail have openings only 1.40 um apart, so no band forms
+between them. When they are offset in x, the band beside the lower tub stops
+at the upper tub's edge and leaves a notch as wide as the offset, which NBL.b
+(1.5 um) refuses, and tubs that overlap by less than 1.0 um break NBL.a.
+Aligned tubs merge into one nBuLay and are clean. A footer across VDD meets
+the 0.30 um of nBuLay past the tub's top edge 0.71 um from its N+ Activ,
+under the 1.0 um of NBL.e.
+
+9.2 Kit DRC on abutment arrays
+------------------------------
+
+``layout/ISO_ACCEPT.py`` writes two array layouts next to the slice, each a
+row of islands 10 um apart with its expected result in a list beside it
+(``NAME.islands.json``). Rows alternate in flip and share their rails, every
+row starts and ends with sg13g2_fill_8 so that the wells continue as in a
+placed block, and the VDD rails of each island are joined by a Metal2 strap
+unless the island says otherwise. The runs were made by ``make accept-drc``:
+
+.. code-block:: sh
+
+   build/venv/bin/python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+       --mp=1 --no_density --path=build/acceptance/arrays.gds --topcell=ARRAYS \
+       --run_dir=build/acceptance/drc/arrays
+   build/venv/bin/python -m cestor.markers build/acceptance/drc/arrays/arrays_ARRAYS_full.lyrdb \
+       build/acceptance/arrays.islands.json
+
+and the same for ``controls``, whose judgement also reads the listed misses
+from ``signoff/pending``. ``cestor.markers`` assigns every marker to its
+island by position and fails on a marker outside every island, on a marker
+in a clean island, and on a failing island that misses one of its rules or
+shows another. The islands of ``arrays`` are listed below. Each must be
+clean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 58 12 12
+
+   * - Island
+     - Rows
+     - Markers
+     - Result
+   * - kit_fill_2, kit_inv_1, kit_dfrbpq_1
+     - Row 0: abutted slices between two copies of the kit cell. Rows -1
+       and 1: the kit cell tiled and flipped, across VSS and across VDD. The
+       slice (19 sites) shares no factor with the kit cell's width (2, 3
+       and 27 sites), so its 2, 3 and 27 copies meet the kit cell at every
+       0.48 um offset.
+     - 0
+     - clean
+   * - self
+     - Rows 0 and 1: 19 slices aligned across VDD. Row -1: 19 slices,
+       each followed by sg13g2_fill_1, flipped across VSS, so the slices
+       below meet those above at every offset.
+     - 0
+     - clean
+
+The islands of ``controls`` are pairs that the rule forbids. They are
+listed below with the rules that each must show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 16 18
+
+   * - Island
+     - Rows
+     - Must fail on
+     - Markers
+   * - over_vdd_1
+     - the slice, and a second one flipped over it across VDD, 0.48 um to
+       the right
+     - NBL.b
+     - NBL.b 1
+   * - over_vdd_6
+     - the same, 2.88 um to the right
+     - NBL.b
+     - none (listed miss)
+   * - footer_over_vdd
+     - FOOT_SLP flipped over the slice across VDD
+     - NBL.e
+     - NBL.e 1
+   * - stack4
+     - four rows of the slice with the VDD rails not joined
+     - NBL.c
+     - NBL.c 1, NBL.d 1, NW.b1 1
+
+The layout also places the second slice at every other offset from 0.96 to
+8.64 um, and these islands are only recorded. The slice over itself fails on
+NBL.b at 0.48 to 2.40 um and on NBL.a at 4.80 um, and is clean at 2.88 to
+4.32 um and from 5.28 um up. The failing offsets follow the width of the tub
+and of its rings. The slice carries a band of 2.38 um right of its well for
+MPA, where the plan's table was set on a tub of 6.30 um with rings of 1.0 um
+on both sides. The pair at 2.88 um is therefore a miss of the expected
+result, and it stays listed in ``signoff/pending`` as
+``acceptance:drc:over_vdd_6``. The rule forbids every offset, clean or not,
+because a clean offset of one slice fails for another.
+
+9.3 Magic extraction under rows of inverters
+--------------------------------------------
+
+The slice was placed under a row of sg13g2_inv_1 flipped across VDD, with the
+inverters shifted by 0, 1 and 2 sites (``inv_row_0`` to ``inv_row_2``). The
+layouts are written flat, because Magic applies the kit's input rules cell by
+cell, and a kit cell read as a cell of its own would never see the slice's
+nBuLay. ``make accept-magic`` extracts each with the kit's start-up file and
+counts the devices:
+
+.. code-block:: sh
+
+   CESTOR_GDS=build/acceptance/magic/inv_row_0.gds CESTOR_TOP=INV_ROW_0 \
+   CESTOR_OUT=build/acceptance/extract/inv_row_0 \
+       magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+       cestor/tech/extract_devices.tcl
+   build/venv/bin/python -m cestor.devices build/acceptance/extract/inv_row_0/INV_ROW_0.spice --pmos 9
+
+Each layout holds 7 inverters and the slice's two PMOS. Each came back as
+``sg13_lv_nmos 8, sg13_lv_pmos 9`` with no pnp. The control, the slice with a
+band of exactly 2.28 um under the same row, came back with ``pnpmpa 1`` and
+8 PMOS (section 7), so the count would see a PMOS read as a pnp.

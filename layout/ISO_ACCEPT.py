@@ -8,17 +8,21 @@ from pathlib import Path
 import klayout.db as db
 
 from cestor import kit, template
-from cestor.draw import DBU, Slice, activ_length, snap
+from cestor.arrays import KIT_FILLERS, Array, fillers, kit_cells, sites_of, spacer_for
+from cestor.draw import DBU, Slice, activ_length, psd_side_clearance, snap
 
-NAME = "ISO_ACCEPT"
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_NEIGHBOURS = ("sg13g2_fill_2", "sg13g2_dfrbpq_1")
-STACK = 4
+NAME             = "ISO_ACCEPT"
+KIT_NEIGHBOURS   = ("sg13g2_fill_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1")
+END_CELL         = "sg13g2_fill_8"
+STACK            = 4
+OVER_VDD_FAILING = (1, 6)
+INV_OFFSETS      = 3
+PMOS_PER_SLICE   = 2
 
-PMOS_SPAN = (2.10, 3.22)
-LENGTH = 0.13
-VGND_BAR = (1.32, 1.52)
-GATE_PIN_BOTTOM = 1.30
+PMOS_SPAN        = (2.10, 3.22)
+LENGTH           = 0.13
+VGND_BAR         = (1.32, 1.52)
+GATE_PIN_BOTTOM  = 1.30
 DRAIN_PIN_BOTTOM = 1.70
 
 # Magic shrinks the NWell and nBuLay band by half of WIDE_BAND from each side,
@@ -29,17 +33,6 @@ BAND_MARGIN = 0.10
 SHORT = 0.10
 
 
-def gate_contact_below(cell, gate, activ_y0, net):
-    """Poly contact under a gate, with a Metal1 pin long enough for M1.d."""
-    size = kit.rule("Cnt.a")
-    drop = max(kit.rule("Cnt.e"), kit.rule("Gat.d") + kit.rule("Cnt.d")) + size / 2
-    x, y = snap((gate[0] + gate[1]) / 2), snap(activ_y0 - drop)
-    cell.box("GatPoly", gate[0], y, gate[1], activ_y0)
-    cell.poly_contact(x, y)
-    top = y + size / 2 + kit.rule("M1.c1")
-    cell.pin("Metal1", net, x - size / 2, GATE_PIN_BOTTOM, x + size / 2, top)
-
-
 def pmos(cell, x0, gate_net, drain_net):
     width = snap(PMOS_SPAN[1] - PMOS_SPAN[0])
     device = cell.mos("p", x0, PMOS_SPAN[0], width, LENGTH, 1, ["VDD", drain_net])
@@ -48,7 +41,7 @@ def pmos(cell, x0, gate_net, drain_net):
     cell.box("Metal1", source_x - half, device["spans"][source_x][1], source_x + half, template.VDD_RAIL[0])
     drain_y0, drain_y1 = device["spans"][drain_x]
     cell.pin("Metal1", drain_net, drain_x - half, drain_y0, drain_x + half, drain_y1)
-    gate_contact_below(cell, device["gates"][0], PMOS_SPAN[0], gate_net)
+    cell.gate_contact_below(device["gates"][0], PMOS_SPAN[0], gate_net, GATE_PIN_BOTTOM)
     return device
 
 
@@ -61,18 +54,18 @@ def build(layout=None, band_margin=BAND_MARGIN, checked=True):
 
     # left to right: body tap, isolated NMOS, wide band with MPA, MPB outside
     nbulay_x0 = template.NBULAY_SIDE_CLEARANCE
-    tap_x0 = snap(nbulay_x0 + kit.rule("nmosi.b"))
+    clearance = max(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c"))
+    tap_x0 = snap(nbulay_x0 + template.TUB_RING_WIDTH + clearance)
     tap_x1 = snap(tap_x0 + size + 2 * kit.rule("Cnt.c"))
     tap_psd = tap_x1 + kit.rule("pSD.c1")
     nmos_x0 = snap(max(tap_x1 + kit.rule("Act.b"), tap_psd + kit.rule("pSD.d")))
     nmos_x1 = snap(nmos_x0 + activ_length(1, LENGTH))
-    hole_x1 = snap(nmos_x1 + max(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c")))
+    hole_x1 = snap(nmos_x1 + clearance)
     nbulay_x1 = snap(hole_x1 + template.WIDE_BAND + band_margin)
     mpa_x0 = snap(hole_x1 + kit.rule("NW.c"))
     mpb_x0 = snap(nbulay_x1 + template.THIN_PPLUS_NBULAY_CLEARANCE)
     mpb_x1 = mpb_x0 + activ_length(1, LENGTH)
-    # kit cells carry pSD 0.07 um past their sides, so keep pSD.b from that overhang
-    edge = mpb_x1 + kit.rule("pSD.c") + kit.rule("pSD.b") + template.PSD_SIDE_OVERHANG
+    edge = mpb_x1 + kit.rule("pSD.c") + psd_side_clearance()
     sites = math.ceil(edge / template.SITE_WIDTH - 1e-9)
 
     cell = Slice(NAME, sites, layout)
@@ -115,97 +108,112 @@ def build(layout=None, band_margin=BAND_MARGIN, checked=True):
     pmos(cell, mpa_x0, "A", "ZA")
     pmos(cell, mpb_x0, "B", "ZB")
     if checked:
-        check_thin_pplus(cell, tub)
+        cell.check_thin_pplus()
+        cell.check_psd_sides()
     return cell, tub
-
-
-def check_thin_pplus(cell, tub):
-    """Refuse thin p+ near the nBuLay unless it lies wholly on the wide band."""
-    def shapes(name):
-        return db.Region(cell.cell.shapes(cell.index(name)))
-
-    nwell = shapes("NWell")
-    thin = (shapes("Activ") & shapes("pSD") & nwell) - shapes("ThickGateOx")
-    nbulay = db.Region(db.Box(*(round(v / DBU) for v in tub["nbulay"])))
-    band = nwell & nbulay
-    half = round(template.WIDE_BAND / 2 / DBU)
-    wide = band.sized(-half).sized(half) & band
-    reach = round(template.THIN_PPLUS_NBULAY_CLEARANCE / DBU) - 1
-    near = (thin - thin.inside(wide)).interacting(nbulay.sized(reach))
-    if not near.is_empty():
-        raise ValueError(f"{cell.name}: thin p+ at {near.bbox().to_dtype(DBU)} is near a narrow tub band")
 
 
 # --------------------------------------------------------- test layouts ---
 
-def place(top, child, x, y, mirrored=False):
-    trans = db.Trans(db.Trans.M0 if mirrored else db.Trans.R0, round(x / DBU), round(y / DBU))
-    top.insert(db.CellInstArray(child.cell_index(), trans))
+def kit_islands(array, slice_cell, kit_layout):
+    """The tub under, beside and over each kit neighbour at every site offset.
+
+    Row 0 holds abutted tubs between two kit cells, and rows -1 and 1 hold
+    the kit cell tiled and flipped, across VSS and across VDD.  Spacers
+    between the tubs step them through every residue of the kit cell's width.
+    """
+    tub = sites_of(slice_cell.cell)
+    for kit_name in KIT_NEIGHBOURS:
+        array.island(kit_name.replace("sg13g2_", "kit_"))
+        period = sites_of(array.add(kit_layout.cell(kit_name)))
+        spacer = fillers(spacer_for(tub, period))
+        for name in spacer:
+            array.add(kit_layout.cell(name))
+        middle = [kit_name]
+        for _ in range(period):
+            middle += [NAME] + spacer
+        end = array.row(0, 0, middle + [kit_name])
+        count = -(-round(end / template.SITE_WIDTH) // period)
+        array.row(-1, 0, [kit_name] * count)
+        array.row(1, 0, [kit_name] * count)
 
 
-def width_of(cell):
-    boundary = cell.layout().layer(*kit.layer("prBoundary.boundary"))
-    return cell.dbbox_per_layer(boundary).width()
+def self_island(array, slice_cell, kit_layout):
+    """The tub against itself, across VSS at every site offset and across VDD aligned."""
+    array.island("self")
+    array.add(kit_layout.cell("sg13g2_fill_1"))
+    tub = sites_of(slice_cell.cell)
+    array.row(0, 0, [NAME] * tub)
+    array.row(1, 0, [NAME] * tub)
+    array.row(-1, 0, [NAME, "sg13g2_fill_1"] * tub)
 
 
-def stack(slice_cell, strapped):
-    """Rows alternate in flip and share their rails; a strap joins the VDD rails."""
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell("STACK4_STRAP" if strapped else "STACK4")
-    child = layout.create_cell(NAME)
-    child.copy_tree(slice_cell.cell)
-    height = template.ROW_HEIGHT
-    for row in range(STACK):
-        if row % 2:
-            place(top, child, 0, (row + 1) * height, mirrored=True)
+def clean_arrays(slice_cell, kit_layout):
+    array = Array("ARRAYS", kit_layout.cell(END_CELL))
+    array.add(slice_cell.cell)
+    kit_islands(array, slice_cell, kit_layout)
+    self_island(array, slice_cell, kit_layout)
+    return array
+
+
+def control_arrays(slice_cell, kit_layout, footer_gds):
+    """Pairs that the placement rule forbids, and the stack without its VDD strap."""
+    array = Array("CONTROLS", kit_layout.cell(END_CELL))
+    array.add(slice_cell.cell)
+    for _, name in KIT_FILLERS:
+        array.add(kit_layout.cell(name))
+
+    # a second tub flipped over the first across VDD, offset by whole sites
+    for offset in range(1, sites_of(slice_cell.cell)):
+        pad = fillers(offset)
+        if offset in OVER_VDD_FAILING:
+            array.island(f"over_vdd_{offset}", "fail", required=["NBL.b"], allowed=["NBL.a"])
         else:
-            place(top, child, 0, row * height)
-    if strapped:
-        # Metal2 on track 0 is free in the slice; one via on every VDD rail
-        x = template.track_x(0)
-        metal2 = layout.layer(*kit.layer("Metal2"))
-        via = layout.layer(*kit.layer("Via1"))
-        cut = kit.rule("V1.a") / 2
-        half = cut + kit.rule("Mn.c")
-        reach = (template.VDD_RAIL[1] - template.VDD_RAIL[0]) / 2
-        rails = [row * height for row in range(1, STACK, 2)]
-        top.shapes(metal2).insert(db.DBox(x - half, rails[0] - reach, x + half, rails[-1] + reach))
-        for y in rails:
-            top.shapes(via).insert(db.DBox(x - cut, y - cut, x + cut, y + cut))
-    return layout, top
+            array.island(f"over_vdd_{offset}", "record")
+        array.row(0, 0, [NAME] + pad)
+        array.row(1, 0, pad + [NAME])
+
+    footer = db.Layout()
+    footer.read(str(footer_gds))
+    array.add(footer.cell("FOOT_SLP"))
+    array.island("footer_over_vdd", "fail", required=["NBL.e"])
+    array.row(0, 0, [NAME])
+    array.row(1, 0, ["FOOT_SLP"])
+
+    array.island("stack4", "fail", required=["NBL.c"], allowed=["NBL.d", "NW.b1"], strapped=False)
+    for row in range(STACK):
+        array.row(row, 0, [NAME])
+    return array
 
 
-def neighbours(slice_cell, kit_layout, kit_name):
-    """The slice between two kit cells, over a flipped row of them across VSS."""
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell("NEIGHBOURS_" + kit_name.upper().replace("SG13G2_", ""))
-    child = layout.create_cell(NAME)
-    child.copy_tree(slice_cell.cell)
-    other = layout.create_cell(kit_name)
-    other.copy_tree(kit_layout.cell(kit_name))
-
-    side, own = width_of(other), width_of(child)
-    place(top, other, 0, 0)
-    place(top, child, side, 0)
-    place(top, other, side + own, 0)
-    total = 2 * side + own
-    x = 0.0
-    while x < total - 1e-6:
-        place(top, other, x, 0, mirrored=True)
-        x += side
-    return layout, top
+def inv_rows(slice_cell, kit_layout, offset, name=None):
+    """The tub under a flipped row of sg13g2_inv_1, shifted by offset sites; returns its PMOS count."""
+    array = Array(name or f"INV_ROW_{offset}", kit_layout.cell(END_CELL))
+    inverter = array.add(kit_layout.cell("sg13g2_inv_1"))
+    own = array.add(slice_cell.cell)
+    pad = fillers(offset)
+    for filler in set(pad):
+        array.add(kit_layout.cell(filler))
+    count = -(-(offset + sites_of(own)) // sites_of(inverter))
+    array.island("inv_row", "record")
+    array.row(0, 0, pad + [NAME])
+    array.row(1, 0, ["sg13g2_inv_1"] * count)
+    return array, count + PMOS_PER_SLICE
 
 
 # ------------------------------------------------------------- controls ---
 
-def controls(folder):
+def controls(folder, kit_layout):
     """Broken copies of the slice that the checks must refuse."""
     folder = Path(folder)
     (folder / "band_exact").mkdir(parents=True, exist_ok=True)
     exact, _ = build(band_margin=0.0, checked=False)
     exact.write(folder / "band_exact" / f"{NAME}.gds")
+    magic = folder.parent / "magic_controls"
+    magic.mkdir(exist_ok=True)
+    array, pmos_count = inv_rows(exact, kit_layout, 0, "BAND_EXACT_INV_ROW")
+    array.write(magic / "band_exact_inv_row.gds", islands=False, flat=True)
+    (magic / "band_exact_inv_row.pmos").write_text(f"{pmos_count}\n")
 
     # ring under nmosi.d on the left, NWell under nmosi.c from the iso Activ on the right
     narrow, tub = build()
@@ -220,13 +228,7 @@ def controls(folder):
     narrow.write(folder / "ring_narrow.gds")
 
 
-def write(layout, path):
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    layout.write(str(path), options)
-
-
-def main(output, tests=None):
+def main(output, tests=None, footer_gds=None):
     cell, _ = build()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     cell.write(output)
@@ -234,18 +236,24 @@ def main(output, tests=None):
         return
     folder = Path(tests)
     folder.mkdir(parents=True, exist_ok=True)
-    for strapped in (False, True):
-        layout, top = stack(cell, strapped)
-        write(layout, folder / f"{top.name.lower()}.gds")
-    kit_layout = db.Layout()
-    kit_layout.read(str(kit.kit_root() / KIT_GDS))
-    for kit_name in KIT_NEIGHBOURS:
-        layout, top = neighbours(cell, kit_layout, kit_name)
-        write(layout, folder / f"{top.name.lower()}.gds")
-    controls(folder / "controls")
+    kit_layout = kit_cells()
+
+    # kit DRC: arrays that must be clean, pairs that must fail
+    clean_arrays(cell, kit_layout).write(folder / "arrays.gds")
+    control_arrays(cell, kit_layout, footer_gds).write(folder / "controls.gds")
+
+    # Magic: the tub under a flipped row of inverters, flattened because Magic
+    # reads the kit's layers cell by cell and a kit cell would not see the tub
+    magic = folder / "magic"
+    magic.mkdir(exist_ok=True)
+    for offset in range(INV_OFFSETS):
+        array, pmos_count = inv_rows(cell, kit_layout, offset)
+        array.write(magic / f"{array.name.lower()}.gds", islands=False, flat=True)
+        (magic / f"{array.name.lower()}.pmos").write_text(f"{pmos_count}\n")
+    controls(folder / "controls", kit_layout)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
-        sys.exit(f"usage: {sys.argv[0]} OUTPUT.gds [TEST_FOLDER]")
+    if len(sys.argv) not in (2, 4):
+        sys.exit(f"usage: {sys.argv[0]} OUTPUT.gds [TEST_FOLDER FOOT_SLP.gds]")
     main(*sys.argv[1:])

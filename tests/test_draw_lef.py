@@ -64,6 +64,15 @@ def test_lef_of_a_row_cell(tmp_path):
     assert "USE POWER ;" in text and "USE GROUND ;" in text and "OBS" in text
 
 
+def test_lef_starts_with_the_writer_comment(tmp_path):
+    path = written(tmp_path, inverter())
+    output = tmp_path / "lef" / "INV.lef"
+    assert lef.main([str(path), str(SCHEMATIC), "INV", str(output)]) == 0
+    first, second = output.read_text().splitlines()[:2]
+    assert first == "# Written by cestor.lef from the GDS and the CDL of INV; do not edit"
+    assert second == "VERSION 5.7 ;"
+
+
 def test_lef_refuses_a_port_without_pin(tmp_path):
     with pytest.raises(lef.LefError, match="port A"):
         lef.write(written(tmp_path, inverter(pins=("Y",))), SCHEMATIC, "INV")
@@ -103,9 +112,32 @@ def test_lef_refuses_a_missing_cell_and_schematic(tmp_path):
 def test_tub_side_clearance_and_ring():
     cell = Slice("TUB", 19)
     cell.frame()
-    tub = cell.tub(2.24, 3.56)
-    assert tub["nbulay"][0] == pytest.approx(1.00)
+    tub = cell.tub(2.39, 3.56)
+    assert tub["nbulay"] == pytest.approx((1.00, 0.82, 4.95, 4.08))
     with pytest.raises(ValueError, match="within 1.0 um of a side"):
-        Slice("TUB", 19).tub(2.23, 3.56)
-    with pytest.raises(ValueError, match="encloses the iso Activ"):
-        Slice("TUB", 19).tub(2.24, 3.56, nbulay_x0=1.005)
+        Slice("TUB", 19).tub(2.385, 3.56)
+    with pytest.raises(ValueError, match="NWell ring is 0.995 um on the left, under 1.0 um"):
+        Slice("TUB", 19).tub(2.39, 3.56, nbulay_x0=1.005)
+    with pytest.raises(ValueError, match="NWell ring is 0.995 um on the right, under 1.0 um"):
+        Slice("TUB", 19).tub(2.39, 3.56, nbulay_x1=4.945)
+
+
+def test_thin_pplus_on_a_narrow_band_is_refused():
+    cell = Slice("BAND", 19)
+    cell.frame()
+    cell.tub(2.39, 3.56)
+    cell.check_thin_pplus()
+    cell.mos("p", 5.30, 2.10, 1.12, 0.13, 1, ["VDD", "Z"])
+    with pytest.raises(ValueError, match="near a narrow tub band"):
+        cell.check_thin_pplus()
+
+
+def test_psd_just_inside_the_side_clearance_is_refused():
+    cell = Slice("SIDE", 10)
+    cell.frame()
+    clearance = 0.38
+    cell.box("pSD", 1.0, 1.8, cell.width - clearance, 3.5)
+    cell.check_psd_sides()
+    cell.box("pSD", 0.5, 1.8, cell.width - clearance + 0.005, 3.5)
+    with pytest.raises(ValueError, match="from the right side"):
+        cell.check_psd_sides()

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_template.py    Template numbers against the kit's rules
 # ----------------------------------------------------------------------------
+import re
+
 import pytest
 
 from cestor import kit, template
@@ -14,11 +16,26 @@ def close(a, b):
 
 def test_tub_encloses_iso_activ_by_nmosi_b():
     assert close(template.ISO_ACTIV_SPAN[0] - template.NBULAY_SPAN[0], kit.rule("nmosi.b"))
-    assert close(template.NBULAY_SPAN[1] - template.ISO_ACTIV_SPAN[1], kit.rule("nmosi.b"))
+    assert template.NBULAY_SPAN[1] - template.ISO_ACTIV_SPAN[1] >= kit.rule("nmosi.b")
 
 
-def test_tub_ring_and_clearances_are_the_kit_rules():
-    assert close(template.TUB_RING_WIDTH, kit.rule("nmosi.d"))
+def derived_band_inset():
+    """How far inside merged NWell the kit deck's derived nBuLay starts."""
+    deck = (kit.kit_root() / "libs.tech/klayout/tech/drc/ihp-sg13g2.drc").read_text()
+    found = re.search(r"nwell_drw\.sized\(-([\d.]+)\.um\)\.sized\(([\d.]+)\.um\)", deck)
+    assert found, "the kit deck no longer derives nBuLay from NWell as expected"
+    return float(found.group(1)) - float(found.group(2))
+
+
+def test_tub_ring_reaches_the_derived_band():
+    band = derived_band_inset()
+    top_ring = template.NBULAY_SPAN[1] - template.ISO_ACTIV_SPAN[1] - template.TUB_RING_ACTIV_CLEARANCE
+    bottom_ring = template.ISO_ACTIV_SPAN[0] - template.TUB_RING_ACTIV_CLEARANCE - template.NBULAY_SPAN[0]
+    assert close(template.TUB_RING_WIDTH, band) and close(top_ring, band)
+    assert close(bottom_ring, 0.85) and bottom_ring >= kit.rule("nmosi.d")
+
+
+def test_tub_clearances_are_the_kit_rules():
     assert close(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c"))
     assert close(template.NBULAY_NACTIV_CLEARANCE, kit.rule("NBL.e"))
 

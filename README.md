@@ -7,8 +7,11 @@ spills. The register bit is a data-preserving complementary pass-transistor
 flip-flop whose keeper latch stays on the real supplies while the logic on the
 virtual ground VGND is switched off.
 
-Every cell is a row cell on the kit's CoreSite (3.78 um rows, 0.48 um sites),
-so it abuts the kit's standard cells and is placed by OpenROAD.
+Every cell is drawn on the kit's CoreSite (3.78 um rows, 0.48 um sites). The
+cells without an isolated tub are row cells that abut the kit's standard cells
+at any offset and are placed by OpenROAD. The flip-flops and the latch hold
+their pass gates in an isolated p-well (a tub), and they are placed only by
+the column tiler under the rule of section 5.
 
 ## 1 Cells
 
@@ -61,7 +64,7 @@ locked copy that signoff compares on every run.
 | cdl/     | schematics, written by hand |
 | layout/  | layout sources |
 | lef/, verilog/ | committed views |
-| cestor/  | the Python package: template, kit access, drawing, LEF writer, ngspice runs |
+| cestor/  | the Python package: template, kit access, drawing, LEF writer, ngspice runs, abutment arrays and the acceptance checks |
 | bench/   | ngspice benches |
 | signoff/ | sign-off configuration and the pending list |
 | tests/   | pytest tests, with their inputs in tests/cases and tests/fixtures |
@@ -71,3 +74,22 @@ After a layout change, `make lef-update` renews the committed LEF, which
 signoff compares with the rebuilt one. `make acceptance` repeats the
 isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
 `make accept-controls` shows that each of its steps can fail.
+
+## 5 Placement rule
+
+The cells with a tub (CPFF_X1, CPFF_X2, CPLT_X1) are bit slices. Their LEF is
+CLASS BLOCK, and signoff judges them as blocks (row = false) whose abutment is
+judged by the DRC of the column COL16. A tub may face the cells below.
+
+| Where | Allowed neighbour |
+|-------|-------------------|
+| beside, in the same row | any cell |
+| across the VSS rail | any cell, and a second tub only with the VDD rails of both rows joined by metal |
+| across the VDD rail | any kit cell, any slice whose N+ Activ stays 1.0 um or more below the tub's nBuLay, or a tub slice aligned in x |
+
+Footer and DECAP slices have N+ Activ up to y = 2.77 um and must never face a
+tub across VDD. Two tubs across VDD that are not aligned leave gaps under
+1.5 um in the nBuLay that the kit's DRC deck derives under merged NWell, and
+fail rule NBL.b. The kit DRC runs that support this rule, with their
+commands, are in section 9 of `doc/isolated_nmos.rst`. OpenROAD knows no such
+rule, so the tub slices reach a block only inside COL16.
