@@ -491,3 +491,12 @@ Each layout holds 7 inverters and the slice's two PMOS. Each came back as
 ``sg13_lv_nmos 8, sg13_lv_pmos 9`` with no pnp. The control, the slice with a
 band of exactly 2.28 um under the same row, came back with ``pnpmpa 1`` and
 8 PMOS (section 7), so the count would see a PMOS read as a pnp.
+
+9.4 Run time
+------------
+
+The acceptance stage of ``.ci/run`` (``make acceptance accept-controls``) took
+3.3 minutes on a fresh clone with the run held to two cores
+(``taskset -c 0,1 bash .ci/run``). Its kit DRC runs took 27 s for the slice,
+53 s for ``arrays`` and 36 s for ``controls``, and each Magic extraction took
+under one second.

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_devices.py    Device counts of extracted netlists
 # ----------------------------------------------------------------------------
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from cestor import devices
+from cestor import arrays, devices, kit
 
 CASES = Path(__file__).parent / "cases"
 
@@ -90,3 +92,36 @@ def test_pmos_count_or_control_is_required():
     with pytest.raises(SystemExit) as stop:
         devices.main([str(CASES / "magic_clean.spice")])
     assert stop.value.code == 2
+
+
+# ------------------------------------------------------------------ magic ---
+
+def extract(tmp_path, gds, top):
+    rcfile = kit.kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
+    script = Path(__file__).resolve().parents[1] / "cestor/tech/extract_devices.tcl"
+    environment = dict(os.environ, CESTOR_GDS=str(gds), CESTOR_TOP=top, CESTOR_OUT=str(tmp_path / "out"))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+
+
+def test_extraction_refuses_a_missing_layout(tmp_path):
+    done = extract(tmp_path, tmp_path / "none.gds", "NONE")
+    assert done.returncode == 1 and "no GDS file" in done.stderr
+
+
+def test_extraction_refuses_a_layout_with_subcells(tmp_path):
+    kit_layout = arrays.kit_cells()
+    array = arrays.Array("NESTED")
+    array.add(kit_layout.cell("sg13g2_inv_1"))
+    array.island("row", "record")
+    array.row(0, 0, ["sg13g2_inv_1"])
+    array.write(tmp_path / "nested.gds", islands=False)
+    done = extract(tmp_path, tmp_path / "nested.gds", "NESTED")
+    assert done.returncode == 1 and "NESTED is not flat" in done.stderr
+    array = arrays.Array("FLAT")
+    array.add(kit_layout.cell("sg13g2_inv_1"))
+    array.island("row", "record")
+    array.row(0, 0, ["sg13g2_inv_1"])
+    array.write(tmp_path / "flat.gds", islands=False, flat=True)
+    assert extract(tmp_path, tmp_path / "flat.gds", "FLAT").returncode == 0
+    assert devices.count(tmp_path / "out" / "FLAT.spice") == {"sg13_lv_nmos": 1, "sg13_lv_pmos": 1}
