@@ -17,6 +17,7 @@ GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all setup layout views lef-update signoff test acceptance clean
+.DELETE_ON_ERROR:
 
 all: signoff
 
@@ -61,7 +62,6 @@ KIT_TECH     := $(PDK_ROOT)/$(PDK)/libs.tech
 RUN_DRC      := $(PY) $(KIT_TECH)/klayout/tech/drc/run_drc.py --mp=1 --no_density
 RUN_LVS      := $(PY) $(KIT_TECH)/klayout/tech/lvs/run_lvs.py --run_mode=deep
 MAGIC        := magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc cestor/tech/extract_devices.tcl
-MAGIC_ROWS   := inv_row_0 inv_row_1 inv_row_2
 MARKERS       = echo "$(1): $$(grep -c '<item>' $(1)) markers"; (grep -o "<category>[^<]*</category>" $(1) || true) | sort | uniq -c
 
 # $(call DRC,folder,name): kit DRC of folder/name.gds with top cell NAME, into
@@ -117,25 +117,32 @@ accept-signoff: build/gds/ISO_ACCEPT.gds
 # Every PMOS under the inverter rows must come back as sg13_lv_pmos.
 accept-magic: build/gds/ISO_ACCEPT.gds
 	@mkdir -p $(ACCEPT)/extract
-	for name in $(MAGIC_ROWS); do \
+	for gds in $(ACCEPT)/magic/*.gds; do \
+	  name=$$(basename $$gds .gds); \
 	  $(call EXTRACT,$(ACCEPT)/magic,$$name); \
 	  $(PY) -m cestor.devices $(ACCEPT)/extract/$$name/$${name^^}.spice --pmos $$(cat $(ACCEPT)/magic/$$name.pmos); \
 	done
 
 # Each control breaks the slice once and must be refused.
 accept-controls: build/gds/ISO_ACCEPT.gds
+	rm -rf $(ACCEPT)/controls/drc
 	! $(RUN_DRC) --path=$(ACCEPT)/controls/ring_narrow.gds --topcell=ISO_ACCEPT \
 	  --run_dir=$(ACCEPT)/controls/drc > $(ACCEPT)/controls/drc.out 2>&1
 	$(call MARKERS,$(ACCEPT)/controls/drc/ring_narrow_ISO_ACCEPT_full.lyrdb)
+	grep -q "'nmosi.c'" $(ACCEPT)/controls/drc/ring_narrow_ISO_ACCEPT_full.lyrdb
+	grep -q "'nmosi.d'" $(ACCEPT)/controls/drc/ring_narrow_ISO_ACCEPT_full.lyrdb
 	sed 's/ VGND VBN sg13_lv_nmos/ VGND VSS sg13_lv_nmos/' cdl/ISO_ACCEPT.cdl > $(ACCEPT)/controls/body_vss.cdl
 	$(RUN_LVS) --layout=$< --netlist=$(ACCEPT)/controls/body_vss.cdl --topcell=ISO_ACCEPT \
 	  --run_dir=$(ACCEPT)/controls/lvs > $(ACCEPT)/controls/lvs.out 2>&1
 	grep 'Comparison mode: FAIL' $(ACCEPT)/controls/lvs.out
 	sed 's#build/gds/{cell}#$(ACCEPT)/controls/band_exact/{cell}#' signoff/iso_accept.toml > $(ACCEPT)/controls/band_exact.toml
-	! signoff extract $(ACCEPT)/controls/band_exact.toml ISO_ACCEPT
+	! signoff extract $(ACCEPT)/controls/band_exact.toml ISO_ACCEPT > $(ACCEPT)/controls/band_exact.out 2>&1
+	grep 'pnpmpa: 1 in the layout' $(ACCEPT)/controls/band_exact.out
 	@mkdir -p $(ACCEPT)/extract
-	$(call EXTRACT,$(ACCEPT)/magic_controls,band_exact_inv_row)
-	$(PY) -m cestor.devices $(ACCEPT)/extract/band_exact_inv_row/BAND_EXACT_INV_ROW.spice --expect-pnp
+	for name in band_exact_inv_row tiehi_row; do \
+	  $(call EXTRACT,$(ACCEPT)/magic_controls,$$name); \
+	  $(PY) -m cestor.devices $(ACCEPT)/extract/$$name/$${name^^}.spice --expect-pnp; \
+	done
 
 # ------------------------------------------------------------------ tests ---
 

@@ -93,17 +93,19 @@ def judge(markers, islands, misses=()):
     for island in islands:
         name, rules = island["name"], found[island["name"]]
         seen = ", ".join(f"{rule} {count}" for rule, count in sorted(rules.items())) or "no marker"
-        problem = None
+        problem, excused = None, False
         if island["expect"] == "clean" and rules:
             problem = "must be clean"
         elif island["expect"] == "fail":
             missing = [rule for rule in island["required"] if rule not in rules]
             other = [rule for rule in rules if rule not in island["allowed"]]
-            if missing:
-                problem = f"must fail on {', '.join(missing)}"
-            elif other:
+            if other:
                 problem = f"fails on {', '.join(other)} besides {', '.join(island['allowed'])}"
-        if problem and name in misses:
+            elif missing:
+                problem, excused = f"must fail on {', '.join(missing)}", True
+
+        # a listed miss excuses only a missing rule of a control island
+        if problem and excused and name in misses:
             lines.append(f"miss   {name:<20} {seen} ({problem}; listed in pending)")
         elif problem:
             lines.append(f"FAIL   {name:<20} {seen} ({problem})")

@@ -181,7 +181,9 @@ into the part's row here and into ``signoff/pending``.
 ==================
 
 The isolated-NMOS acceptance study (``doc/isolated_nmos.rst``) passed its four
-steps and found the case below in the sign-off abutment check.
+steps. It found A1 in the sign-off abutment check, and a fresh reading of the
+study on template T2, with Magic and kit DRC runs of its own, found A2 to A5.
+The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +206,41 @@ steps and found the case below in the sign-off abutment check.
      - ``make acceptance``: the ``self`` island (aligned across VDD, every
        offset across VSS) is clean, ``over_vdd_1`` fails on NBL.b
        (``doc/isolated_nmos.rst``, section 9). COL16 DRC: not yet run.
+
+   * - A2
+     - Thin-oxide p+ of a kit cell flipped across VDD from a tub, up to
+       y = 3.60 um in sg13g2_tiehi and sg13g2_dfrbpq_1, lies on the 0.30 um
+       of nBuLay past the tub's edge. The kit's DRC passes it, and Magic
+       reads a pnpMPA, so sign-off LVS would fail where the plan allows any
+       kit cell.
+     - high
+     - The rule in the README and ``doc/isolated_nmos.rst`` allows across
+       VDD only cells whose thin p+ stays below y = 3.48 um. The plan's
+       section 5.1 still allows any kit cell
+       (``plan:template:tub_pplus_across_vdd``).
+     - ``make accept-controls``: ``tiehi_row`` gives ``pnpmpa 1``. The
+       inverter rows give none. A p+ check of TIE, BUF and TAP: not yet run.
+   * - A3
+     - Signoff needs no Liberty or arcs for a block (row = false), so a
+       tub slice missing from the Liberty would pass.
+     - high
+     - A project check that every tub slice has its Liberty cell and arcs
+       at each corner, with the Liberty.
+     - Not yet run (``plan:check:tub_liberty``, a 'tool:' row).
+   * - A4
+     - The acceptance arrays are built from ISO_ACCEPT only, and signoff no
+       longer pairs the tub slices, so a drawn tub slice would meet the kit
+       cells in no check but the COL16 DRC, which holds only its own rows.
+     - medium
+     - Each tub slice goes through the same arrays when it is drawn.
+     - Not yet run (``plan:check:tub_cell_arrays``).
+   * - A5
+     - Signoff's routed check compares the block's own instances with their
+       drawing, so a stale tub slice inside COL16 would go unseen.
+     - medium
+     - The tiler builds COL16 from the slices that the same ``make`` run
+       draws.
+     - Not yet run (COL16 is not tiled).
 
 4 Revision of the tub abutment
 ==============================

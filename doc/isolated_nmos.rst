@@ -5,7 +5,7 @@ Isolated NMOS in a tub
 1 Structure
 ===========
 
-ISO_ACCEPT is a row cell of 19 sites (9.12 um by 3.78 um) on the kit's
+ISO_ACCEPT is a slice of 19 sites (9.12 um by 3.78 um) on the kit's
 CoreSite. It holds one sg13_lv_nmos in an isolated p-well, the p+ tap of that
 well and two lv PMOS. The well is closed below by nBuLay and on every side by
 an NWell ring drawn over the nBuLay, and its body is the net VBN. Rails, pin
@@ -147,8 +147,8 @@ Each step of the acceptance was answered by a run, with the results below.
      - KLayout 0.30.8, kit deck, main and extra rules
      - pass
      - no marker on the cell and on the arrays of the placement rule. Each
-       forbidden pair fails on its rule, except the pair offset by 2.88 um
-       (section 9)
+       control island fails on its named rule, except the pair offset by
+       2.88 um (section 9)
    * - Kit LVS
      - KLayout 0.30.8, kit LVS deck, deep mode
      - pass
@@ -162,7 +162,7 @@ Each step of the acceptance was answered by a run, with the results below.
 All four steps pass, so the fallback of the plan (pass gates in the common
 p-well with the body on VSS) is not called for by this study. A Magic
 extraction of the slice under rows of sg13g2_inv_1 gives every PMOS as
-sg13_lv_pmos (section 9.3).
+sg13_lv_pmos, and under sg13g2_tiehi it gives a pnpMPA (section 9.3).
 
 3 Models
 ========
@@ -279,7 +279,7 @@ verdict is ``SIGNOFF PARTIAL``, because ``--only`` left the other checks out.
 7 Controls
 ==========
 
-Four broken copies were checked to show that each step can fail. Each was
+Five broken copies were checked to show that each step can fail. Each was
 refused, as listed below. The broken layouts are written next to the test
 layouts in ``build/acceptance/controls`` and ``build/acceptance/magic_controls``.
 
@@ -304,6 +304,10 @@ layouts in ``build/acceptance/controls`` and ``build/acceptance/magic_controls``
        (``band_exact_inv_row.gds``)
      - Magic, as in section 9.3
      - ``pnpmpa 1``, 8 of the 9 PMOS as sg13_lv_pmos
+   * - The correct slice under a flipped row of sg13g2_tiehi
+       (``tiehi_row.gds``)
+     - Magic, as in section 9.3
+     - ``pnpmpa 1``
 
 8 Findings
 ==========
@@ -357,9 +361,12 @@ control shows. A build step must read its ``Comparison mode`` line.
 A cell with a tub is a bit slice that only the column tiler places. Beside
 any cell and across a VSS rail it may face anything, and a second tub across
 VSS needs the VDD rails of both rows joined by metal. Across a VDD rail it may
-face a kit cell, a slice whose N+ Activ stays 1.0 um or more below its
-nBuLay, or a tub slice aligned with it in x. Footer and DECAP slices, whose N+
-Activ runs up to y = 2.77 um, never face a tub across VDD.
+face a tub slice aligned with it in x, or a cell whose N+ Activ (except its
+VDD tap) stays 1.0 um or more below the tub's nBuLay and whose thin-oxide p+
+Activ stays off it. In the frame of the cell across the rail the nBuLay
+starts at y = 3.48 um. Footer and DECAP slices, whose N+ Activ runs up to
+y = 2.77 um, never face a tub across VDD, and neither do kit cells with thin
+p+ up to y = 3.60 um, such as sg13g2_tiehi and sg13g2_dfrbpq_1.
 
 The kit's DRC deck derives nBuLay from NWell by sizing it by -1.495 um and
 then by +0.495 um, and joins the result with the drawn nBuLay before it
@@ -376,10 +383,17 @@ cells' N+ Activ across the VSS rail.
 Two tubs across a VDD rail have openings only 1.40 um apart, so no band forms
 between them. When they are offset in x, the band beside the lower tub stops
 at the upper tub's edge and leaves a notch as wide as the offset, which NBL.b
-(1.5 um) refuses, and tubs that overlap by less than 1.0 um break NBL.a.
-Aligned tubs merge into one nBuLay and are clean. A footer across VDD meets
-the 0.30 um of nBuLay past the tub's top edge 0.71 um from its N+ Activ,
-under the 1.0 um of NBL.e.
+(1.5 um) refuses, and at some offsets the overlap of the two nBuLays breaks
+NBL.a. Aligned tubs merge into one nBuLay and are clean. A footer across VDD
+meets the 0.30 um of nBuLay past the tub's top edge 0.71 um from its N+
+Activ, under the 1.0 um of NBL.e.
+
+The kit's DRC passes thin p+ over that part of the nBuLay, but Magic does
+not. Magic reads thin-oxide p+ on NWell and nBuLay as a pnpMPA where the band
+vanishes when it is shrunk and grown by 1.14 um (kit Magic technology, CIF
+input, pnpMPA recognition), and the 0.30 um of nBuLay past the edge is such a
+band. A kit cell whose thin p+ Activ reaches y = 3.60 um puts 0.12 um of it
+on the band when flipped across VDD.
 
 9.2 Kit DRC on abutment arrays
 ------------------------------
@@ -402,8 +416,10 @@ unless the island says otherwise. The runs were made by ``make accept-drc``:
 and the same for ``controls``, whose judgement also reads the listed misses
 from ``signoff/pending``. ``cestor.markers`` assigns every marker to its
 island by position and fails on a marker outside every island, on a marker
-in a clean island, and on a failing island that misses one of its rules or
-shows another. The islands of ``arrays`` are listed below. Each must be
+in a clean island, and on a control island that misses one of its rules or
+shows another. A row ``acceptance:drc:ISLAND`` in ``signoff/pending``
+excuses only a missing rule, and fails once the island gives its expected
+result. The islands of ``arrays`` are listed below. Each must be
 clean.
 
 .. list-table::
@@ -460,8 +476,8 @@ listed below with the rules that each must show.
 
 The layout also places the second slice at every other offset from 0.96 to
 8.64 um, and these islands are only recorded. The slice over itself fails on
-NBL.b at 0.48 to 2.40 um and on NBL.a at 4.80 um, and is clean at 2.88 to
-4.32 um and from 5.28 um up. The failing offsets follow the width of the tub
+NBL.b at 0.48 to 2.40 um and on NBL.a at 4.80 um, where the nBuLays overlap
+by 0.68 um, and is clean at 2.88 to 4.32 um and from 5.28 um up. The failing offsets follow the width of the tub
 and of its rings. The slice carries a band of 2.38 um right of its well for
 MPA, where the plan's table was set on a tub of 6.30 um with rings of 1.0 um
 on both sides. The pair at 2.88 um is therefore a miss of the expected
@@ -488,9 +504,15 @@ counts the devices:
    build/venv/bin/python -m cestor.devices build/acceptance/extract/inv_row_0/INV_ROW_0.spice --pmos 9
 
 Each layout holds 7 inverters and the slice's two PMOS. Each came back as
-``sg13_lv_nmos 8, sg13_lv_pmos 9`` with no pnp. The control, the slice with a
-band of exactly 2.28 um under the same row, came back with ``pnpmpa 1`` and
-8 PMOS (section 7), so the count would see a PMOS read as a pnp.
+``sg13_lv_nmos 8, sg13_lv_pmos 9`` with no pnp. The thin p+ of sg13g2_inv_1
+stops at y = 3.195 um, below the nBuLay past the tub's edge. Two controls
+show that the step sees a pnp (section 7). The slice with a band of exactly
+2.28 um under the same row came back with ``pnpmpa 1`` and 8 PMOS. The
+correct slice under a flipped row of sg13g2_tiehi, whose thin p+ reaches
+y = 3.60 um, came back with ``pnpmpa 1``. sg13g2_dfrbpq_1 has thin p+ up to
+the same height and passes the kit's DRC across VDD at every offset (island
+``kit_dfrbpq_1``), so the rule of section 9.1 keeps such cells from facing a
+tub across VDD although the DRC allows them.
 
 9.4 Run time
 ------------

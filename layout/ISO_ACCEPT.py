@@ -186,19 +186,19 @@ def control_arrays(slice_cell, kit_layout, footer_gds):
     return array
 
 
-def inv_rows(slice_cell, kit_layout, offset, name=None):
-    """The tub under a flipped row of sg13g2_inv_1, shifted by offset sites; returns its PMOS count."""
-    array = Array(name or f"INV_ROW_{offset}", kit_layout.cell(END_CELL))
-    inverter = array.add(kit_layout.cell("sg13g2_inv_1"))
+def kit_row_over(slice_cell, kit_layout, offset, name, kit_name="sg13g2_inv_1"):
+    """The tub under a flipped row of a kit cell, shifted by offset sites; returns the kit cell count."""
+    array = Array(name, kit_layout.cell(END_CELL))
+    other = array.add(kit_layout.cell(kit_name))
     own = array.add(slice_cell.cell)
     pad = fillers(offset)
     for filler in set(pad):
         array.add(kit_layout.cell(filler))
-    count = -(-(offset + sites_of(own)) // sites_of(inverter))
-    array.island("inv_row", "record")
+    count = -(-(offset + sites_of(own)) // sites_of(other))
+    array.island(kit_name, "record")
     array.row(0, 0, pad + [NAME])
-    array.row(1, 0, ["sg13g2_inv_1"] * count)
-    return array, count + PMOS_PER_SLICE
+    array.row(1, 0, [kit_name] * count)
+    return array, count
 
 
 # ------------------------------------------------------------- controls ---
@@ -211,9 +211,13 @@ def controls(folder, kit_layout):
     exact.write(folder / "band_exact" / f"{NAME}.gds")
     magic = folder.parent / "magic_controls"
     magic.mkdir(exist_ok=True)
-    array, pmos_count = inv_rows(exact, kit_layout, 0, "BAND_EXACT_INV_ROW")
+    array, _ = kit_row_over(exact, kit_layout, 0, "BAND_EXACT_INV_ROW")
     array.write(magic / "band_exact_inv_row.gds", islands=False, flat=True)
-    (magic / "band_exact_inv_row.pmos").write_text(f"{pmos_count}\n")
+
+    # thin p+ of sg13g2_tiehi reaches y = 3.60 um, over the nBuLay past the top edge
+    correct, _ = build()
+    array, _ = kit_row_over(correct, kit_layout, 0, "TIEHI_ROW", "sg13g2_tiehi")
+    array.write(magic / "tiehi_row.gds", islands=False, flat=True)
 
     # ring under nmosi.d on the left, NWell under nmosi.c from the iso Activ on the right
     narrow, tub = build()
@@ -231,10 +235,14 @@ def controls(folder, kit_layout):
 def main(output, tests=None, footer_gds=None):
     cell, _ = build()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
+    if tests is not None:
+        layouts(cell, Path(tests), footer_gds)
+
+    # the slice last, so that make sees no target after a failed run
     cell.write(output)
-    if tests is None:
-        return
-    folder = Path(tests)
+
+
+def layouts(cell, folder, footer_gds):
     folder.mkdir(parents=True, exist_ok=True)
     kit_layout = kit_cells()
 
@@ -247,9 +255,9 @@ def main(output, tests=None, footer_gds=None):
     magic = folder / "magic"
     magic.mkdir(exist_ok=True)
     for offset in range(INV_OFFSETS):
-        array, pmos_count = inv_rows(cell, kit_layout, offset)
+        array, inverters = kit_row_over(cell, kit_layout, offset, f"INV_ROW_{offset}")
         array.write(magic / f"{array.name.lower()}.gds", islands=False, flat=True)
-        (magic / f"{array.name.lower()}.pmos").write_text(f"{pmos_count}\n")
+        (magic / f"{array.name.lower()}.pmos").write_text(f"{inverters + PMOS_PER_SLICE}\n")
     controls(folder / "controls", kit_layout)
 
 

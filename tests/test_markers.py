@@ -125,3 +125,14 @@ def test_command_line(tmp_path, capsys):
 def test_case_islands_match_the_generator_keys():
     keys = {"name", "x0", "x1", "expect", "required", "allowed"}
     assert all(set(island) == keys for island in json.loads(ISLANDS.read_text()))
+
+
+def test_listed_miss_does_not_excuse_another_rule():
+    marks = [("NBL.e", 28.0, 29.0)]
+    found, failures = verdicts(islands(), marks, misses={"over_vdd_6"})
+    assert found["over_vdd_6"] == "FAIL" and "over_vdd_6: fails on NBL.e besides NBL.a, NBL.b" in failures
+
+
+def test_listed_miss_does_not_excuse_a_dirty_clean_island():
+    found, failures = verdicts(islands(), [("NBL.b", 81.0, 82.0)], misses={"kit_inv_1"})
+    assert found["kit_inv_1"] == "FAIL" and "kit_inv_1: must be clean" in failures

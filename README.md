@@ -79,17 +79,23 @@ isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
 
 The cells with a tub (CPFF_X1, CPFF_X2, CPLT_X1) are bit slices. Their LEF is
 CLASS BLOCK, and signoff judges them as blocks (row = false) whose abutment is
-judged by the DRC of the column COL16. A tub may face the cells below.
+judged by the DRC of the column COL16. The neighbours that a tub may face are
+listed below.
 
 | Where | Allowed neighbour |
 |-------|-------------------|
 | beside, in the same row | any cell |
 | across the VSS rail | any cell, and a second tub only with the VDD rails of both rows joined by metal |
-| across the VDD rail | any kit cell, any slice whose N+ Activ stays 1.0 um or more below the tub's nBuLay, or a tub slice aligned in x |
+| across the VDD rail | a tub slice aligned in x, or a cell whose N+ Activ (except its VDD tap) stays below y = 2.48 um and whose thin-oxide p+ Activ stays below y = 3.48 um, both in its own frame |
 
-Footer and DECAP slices have N+ Activ up to y = 2.77 um and must never face a
-tub across VDD. Two tubs across VDD that are not aligned leave gaps under
-1.5 um in the nBuLay that the kit's DRC deck derives under merged NWell, and
-fail rule NBL.b. The kit DRC runs that support this rule, with their
-commands, are in section 9 of `doc/isolated_nmos.rst`. OpenROAD knows no such
-rule, so the tub slices reach a block only inside COL16.
+The tub's nBuLay reaches 0.30 um past the VDD edge, to y = 3.48 um in the
+frame of the cell across the rail. N+ Activ must keep 1.0 um from it (NBL.e),
+which rules out the footer and DECAP slices (N+ Activ up to y = 2.77 um).
+Thin-oxide p+ above y = 3.48 um sits on a narrow NWell and nBuLay band, which
+Magic extracts as a pnpMPA, so sg13g2_tiehi and sg13g2_dfrbpq_1, whose p+
+reaches y = 3.60 um, must not face a tub across VDD, although the kit's DRC
+passes sg13g2_dfrbpq_1 there. Two tubs across VDD that are not aligned fail NBL.b or NBL.a at
+many offsets, and which offsets pass depends on the tub's width, so every
+offset but the aligned one is forbidden. The runs behind this rule, with
+their commands, are in section 9 of `doc/isolated_nmos.rst`. OpenROAD knows
+no such rule, so the tub slices reach a block only inside COL16.
