@@ -518,7 +518,7 @@ tub across VDD although the DRC allows them.
 ------------
 
 The acceptance stage of ``.ci/run`` (``make acceptance accept-controls``) took
-3.3 minutes on a fresh clone with the run held to two cores
-(``taskset -c 0,1 bash .ci/run``). Its kit DRC runs took 27 s for the slice,
-53 s for ``arrays`` and 36 s for ``controls``, and each Magic extraction took
-under one second.
+3.1 minutes on a fresh clone with the run held to two cores
+(``taskset -c 0,1 bash .ci/run``, commit "Review of the T2 landing"). Its kit
+DRC runs took 25 s for the slice, 55 s for ``arrays``, 38 s for ``controls``
+and 24 s for ``ring_narrow``, and each Magic extraction took under one second.
