@@ -89,7 +89,7 @@ accept-models:
 	awk '$$1 == "vth_shift" { shift = $$3 } END { exit !(shift > 0) }' $(ACCEPT)/ngspice/body_effect.log
 
 # run_drc.py exits 1 on any marker. The slice and the allowed arrays must be
-# clean; each control island must fail on the rules named for it.
+# clean. Each control island must fail on the rules named for it.
 accept-drc: build/gds/ISO_ACCEPT.gds
 	@mkdir -p $(ACCEPT)/drc
 	$(call DRC,build/gds,ISO_ACCEPT)
