@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cestor import kit, template
-from cestor.draw import DBU
+from cestor.draw import DBU, write_gds
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
@@ -171,9 +171,7 @@ class Array:
             raise ArrayError(f"{self.name}: no island to write")
         if flat:
             self.top.flatten(-1, True)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        self.layout.write(str(path), options)
+        write_gds(self.layout, path)
         if not islands:
             return
         keys = ("name", "x0", "x1", "expect", "required", "allowed")

@@ -29,6 +29,12 @@ def activ_length(fingers, length):
     return 2 * kit.rule("Cnt.c") + kit.rule("Cnt.a") + fingers * gate_pitch(length)
 
 
+def write_gds(layout, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(path), options)
+
+
 def psd_side_clearance():
     """Least distance from a side for pSD that does not reach past it."""
     return kit.rule("pSD.b") + template.PSD_SIDE_OVERHANG
@@ -308,6 +314,4 @@ class Slice:
     # ---------------------------------------------------------- write ---
 
     def write(self, path):
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        self.layout.write(str(path), options)
+        write_gds(self.layout, path)

@@ -1,23 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_arrays.py    Abutment arrays of the acceptance study
 # ----------------------------------------------------------------------------
-import importlib.util
 import json
-from pathlib import Path
 
 import pytest
 
 from cestor import arrays, template
 
-ROOT = Path(__file__).resolve().parents[1]
-
 
 @pytest.fixture(scope="module")
-def source():
-    spec = importlib.util.spec_from_file_location("layout_iso_accept", ROOT / "layout" / "ISO_ACCEPT.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def source(layout_source):
+    return layout_source("ISO_ACCEPT")
 
 
 @pytest.fixture(scope="module")
@@ -99,9 +92,11 @@ def test_self_island_meets_every_offset_across_vss(source, kit_layout):
     assert offsets == set(range(tub))
 
 
-def test_islands_are_written_beside_the_layout(source, kit_layout, tmp_path):
+def test_islands_are_written_beside_the_layout(source, kit_layout, layout_source, tmp_path):
     cell, _ = source.build()
-    source.control_arrays(cell, kit_layout, make_footer(tmp_path)).write(tmp_path / "controls.gds")
+    footer = tmp_path / "FOOT_SLP.gds"
+    layout_source("FOOT_SLP").build().write(footer)
+    source.control_arrays(cell, kit_layout, footer).write(tmp_path / "controls.gds")
     islands = json.loads((tmp_path / "controls.islands.json").read_text())
     failing = {island["name"]: island["required"] for island in islands if island["expect"] == "fail"}
     assert failing == {"over_vdd_1": ["NBL.b"], "over_vdd_6": ["NBL.b"], "footer_over_vdd": ["NBL.e"],
@@ -109,11 +104,3 @@ def test_islands_are_written_beside_the_layout(source, kit_layout, tmp_path):
     spans = sorted((island["x0"], island["x1"]) for island in islands)
     assert all(left[1] < right[0] for left, right in zip(spans, spans[1:]))
 
-
-def make_footer(folder):
-    spec = importlib.util.spec_from_file_location("layout_foot_slp", ROOT / "layout" / "FOOT_SLP.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    path = folder / "FOOT_SLP.gds"
-    module.build().write(path)
-    return path

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from cestor import lef, template
-from cestor.draw import Slice
+from cestor.draw import Slice, psd_side_clearance
 
 CASES = Path(__file__).parent / "cases"
 SCHEMATIC = CASES / "inverter.cdl"
@@ -135,7 +135,7 @@ def test_thin_pplus_on_a_narrow_band_is_refused():
 def test_psd_just_inside_the_side_clearance_is_refused():
     cell = Slice("SIDE", 10)
     cell.frame()
-    clearance = 0.38
+    clearance = psd_side_clearance()
     cell.box("pSD", 1.0, 1.8, cell.width - clearance, 3.5)
     cell.check_psd_sides()
     cell.box("pSD", 0.5, 1.8, cell.width - clearance + 0.005, 3.5)
