@@ -83,9 +83,12 @@ def abstract(gds, cdl, name):
         marked = _regions(layout, cell, metal + ".pin")
         taken = db.Region()
         for text, point in _labels(layout, cell, metal + ".text"):
-            if text not in ports:
-                raise LefError(f"{name}: label {text} on {metal} is no port of the schematic")
             spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if text not in ports:
+                # an inner net named for the benches, such as a keeper node
+                if not marked.interacting(spot).is_empty():
+                    raise LefError(f"{name}: label {text} on a {metal} pin is no port of the schematic")
+                continue
             if marked.interacting(spot).is_empty():
                 raise LefError(f"{name}: label {text} on {metal} lies on no pin shape")
             piece = drawn.interacting(spot)

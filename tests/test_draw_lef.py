@@ -85,6 +85,14 @@ def test_lef_refuses_a_label_that_is_no_port(tmp_path):
         lef.write(written(tmp_path, cell), SCHEMATIC, "INV")
 
 
+def test_lef_keeps_an_inner_net_label_as_obstruction(tmp_path):
+    cell = inverter()
+    cell.box("Metal1", 1.20, 1.50, 1.36, 1.90)
+    cell.text("Metal1.text", "S", 1.28, 1.70)
+    text = lef.write(written(tmp_path, cell), SCHEMATIC, "INV")
+    assert "PIN S" not in text and "RECT 1.2 1.5 1.36 1.9 ;" in text.split("  OBS")[1]
+
+
 def test_lef_refuses_a_label_off_its_pin(tmp_path):
     cell = inverter()
     cell.text("Metal1.text", "A", 1.30, 2.80)

@@ -1,0 +1,492 @@
+# ----------------------------------------------------------------------------
+# CPFF_X1.py    Retention flip-flop, pass gates in the isolated p-well
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+from cestor import cdl, kit, template
+from cestor.draw import Slice, activ_length, gate_pitch, snap
+
+NAME      = "CPFF_X1"
+SITES     = 47
+SCHEMATIC = Path(__file__).parent.parent / "cdl" / f"{NAME}.cdl"
+
+# Metal2 lanes, centres
+CLK_LANE   = 0.56
+VGND_LANE  = 0.97
+D_LANE     = 1.38
+DB_LANE    = 1.79
+S_LANE     = 2.20
+SB_LANE    = 2.61
+SC_FF_LANE = 3.02
+
+# Metal1 lanes in the tub, (bottom, top)
+X_LANE     = (2.69, 2.85)
+PAIR_LANE  = (1.90, 2.06)
+S_DROP     = (1.56, 1.72)
+VGND_BAR   = (0.86, 1.02)
+CLK_BAR    = (0.48, 0.64)
+
+# poly bars in the tub
+CKP_POLY   = (3.05, 3.25)
+CLK_POLY   = (1.40, 1.60)
+
+# device rows outside the tub
+N_BOTTOM   = 0.50
+P_BOTTOM   = 2.10
+HV_P_ROOM  = (2.37, 3.01)
+RAISED_N_BOTTOM = 0.80
+HV_N_BOTTOM     = 0.77
+KEEPER_BAR      = 1.74
+GROUP_SPACE     = 0.40
+EDGE_SPACE      = 0.20
+
+
+class Cell(Slice):
+    """The slice with the wiring helpers of this cell."""
+
+    def m1(self, x0, y0, x1, y1):
+        self.box("Metal1", x0, y0, x1, y1)
+
+    def m2(self, net, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        template.check_metal2(x0, y0, x1, y1, net)
+        self.box("Metal2", x0, y0, x1, y1)
+
+    def via(self, net, x, y, along="y", metal2="x"):
+        """Via1 with its covers; the end caps of each metal lie along x or y."""
+        half = kit.rule("V1.a") / 2
+        end, side = half + kit.rule("V1.c1"), half + kit.rule("V1.c")
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        if along == "y":
+            self.m1(x - side, y - end, x + side, y + end)
+        else:
+            self.m1(x - end, y - side, x + end, y + side)
+        side = half + kit.rule("Mn.c")
+        if metal2 == "x":
+            self.m2(net, x - end, y - side, x + end, y + side)
+        else:
+            self.m2(net, x - side, y - end, x + side, y + end)
+
+    def landing(self, x, y):
+        """Metal1 around a via on a single contact column, for the least Metal1 area."""
+        self.m1(x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+
+    def lane(self, net, y, x0, x1):
+        half = kit.rule("Mn.a") / 2
+        self.m2(net, x0, y - half, x1, y + half)
+
+    def drop(self, net, x, y0, y1):
+        """Vertical Metal2 from one lane to another."""
+        half = kit.rule("Mn.a") / 2
+        self.m2(net, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+    def gate_pad(self, x, y, area=True):
+        """Poly contact; alone its Metal1 cover is grown to the kit's least Metal1 area."""
+        self.poly_contact(x, y)
+        if area:
+            half = 0.15
+            self.m1(x - half, y - half, x + half, y + half)
+
+
+HALF = kit.rule("Cnt.a") / 2
+
+
+def column(device, net, which=0):
+    """x of the which-th diffusion column of a net."""
+    found = [x for x, name in device["columns"] if name == net]
+    return found[which]
+
+
+def span(device, x):
+    return device["spans"][x]
+
+
+# ------------------------------------------------------------ the slice ---
+
+def build():
+    schematic = cdl.subcircuit(SCHEMATIC, NAME)
+    device = schematic.device
+    cell = Cell(NAME, SITES)
+    cell.frame()
+    size = kit.rule("Cnt.a")
+    length = device("MN1").um("l")
+    finger = round(device("MN1").um("w") / device("MN1").fingers, 3)
+    activ_y0, activ_y1 = template.ISO_ACTIV_SPAN
+    if abs(finger - (activ_y1 - activ_y0)) > 1e-6:
+        raise ValueError(f"{NAME}: pass gate fingers of {finger} um do not fill the iso Activ")
+    for name in ("MN2", "MN3", "MN4"):
+        if (device(name).um("w"), device(name).fingers) != (device("MN1").um("w"), device("MN1").fingers):
+            raise ValueError(f"{NAME}: {name} must equal MN1")
+
+    # --------------------------------------------------------- tub ---
+
+    clearance = max(template.TUB_RING_ACTIV_CLEARANCE, kit.rule("nmosi.c"))
+    nbulay_x0 = template.NBULAY_SIDE_CLEARANCE
+    tap_x0 = snap(nbulay_x0 + template.TUB_RING_WIDTH + clearance)
+    tap_x1 = snap(tap_x0 + size + 2 * kit.rule("Cnt.c"))
+    pass_x0 = snap(max(tap_x1 + kit.rule("Act.b"), tap_x1 + kit.rule("pSD.c1") + kit.rule("pSD.d")))
+
+    # D sits on a Metal2 track, so the first Activ starts a little later
+    d_x = template.track_x(8)
+    pass_x0 = snap(max(pass_x0, d_x - kit.rule("Cnt.c") - size / 2 - 2 * gate_pitch(length)))
+    true_side = cell.mos("n", pass_x0, activ_y0, finger, length, 4, ["S", "X1", "D", "X1", "S"])
+    other_x0 = snap(true_side["activ"][2] + kit.rule("Act.b"))
+    false_side = cell.mos("n", other_x0, activ_y0, finger, length, 4, ["SB", "X2", "DB", "X2", "SB"])
+    hole_x1 = snap(false_side["activ"][2] + clearance)
+    nbulay_x1 = snap(hole_x1 + template.TUB_RING_WIDTH)
+    tub = cell.tub(tap_x0, false_side["activ"][2], nbulay_x0, nbulay_x1)
+    if abs(column(true_side, "D") - d_x) > 1e-6:
+        raise ValueError(f"{NAME}: D column at {column(true_side, 'D')} is off track 8")
+
+    # body tap to VBN on track 3
+    tap_x = snap((tap_x0 + tap_x1) / 2)
+    tap_span = cell.tub_tap(tap_x0, tap_x1)
+    vbn_x = template.track_x(template.VBN_TRACK)
+    tap_y = snap(sum(tap_span) / 2)
+    cell.via("VBN", vbn_x, tap_y, metal2="y")
+    cell.m1(vbn_x, tap_span[0], tap_x + HALF, tap_span[1])
+    pin_half = kit.rule("Mn.a") / 2
+    cell.pin("Metal2", "VBN", vbn_x - pin_half, template.SUPPLY_PIN_SPAN[0], vbn_x + pin_half,
+             template.SUPPLY_PIN_SPAN[1])
+
+    # gates: CKP up to a bar above the Activ, CLK down to a bar below
+    clk_gates = true_side["gates"][1:3] + false_side["gates"][1:3]
+    ckp_gates = [true_side["gates"][0], true_side["gates"][3], false_side["gates"][0], false_side["gates"][3]]
+    for gx0, gx1 in ckp_gates:
+        cell.box("GatPoly", gx0, activ_y1, gx1, CKP_POLY[1])
+    for gx0, gx1 in clk_gates:
+        cell.box("GatPoly", gx0, CLK_POLY[0], gx1, activ_y0)
+    clk_x = template.track_x(template.CLK_TRACK)
+    clk_y = snap(sum(CLK_POLY) / 2)
+    cell.box("GatPoly", clk_x, CLK_POLY[0], clk_gates[-1][1], CLK_POLY[1])
+    cell.gate_pad(clk_x, clk_y)
+
+    # CLK: Metal2 pin on track 5, Metal1 under track 7, then its lane
+    cell.pin("Metal2", "CLK", clk_x - pin_half, template.SUPPLY_PIN_SPAN[0], clk_x + pin_half,
+             template.SUPPLY_PIN_SPAN[1])
+    cell.via("CLK", clk_x, clk_y, metal2="y")
+    clk_bar_y = snap(sum(CLK_BAR) / 2)
+    cell.via("CLK", clk_x, clk_bar_y, along="x", metal2="y")
+    clk_via_x = snap(template.track_x(template.SC_FF_TRACK) + kit.rule("Mn.a") / 2 + kit.rule("Mn.b") + 0.145)
+    cell.m1(clk_x, CLK_BAR[0], clk_via_x, CLK_BAR[1])
+    cell.via("CLK", clk_via_x, CLK_LANE, along="x")
+
+    # X1 and X2 pairs over the top
+    for side, net in ((true_side, "X1"), (false_side, "X2")):
+        left, right = column(side, net, 0), column(side, net, 1)
+        for x in (left, right):
+            cell.m1(x - HALF, span(side, x)[1] - 0.01, x + HALF, X_LANE[1])
+        cell.m1(left - HALF, X_LANE[0], right + HALF, X_LANE[1])
+
+    # S and SB pairs under the bottom, S dropped one lane lower
+    for side, net in ((true_side, "S"), (false_side, "SB")):
+        left, right = column(side, net, 0), column(side, net, 1)
+        for x in (left, right):
+            cell.m1(x - HALF, PAIR_LANE[0], x + HALF, span(side, x)[0] + 0.01)
+        cell.m1(left - HALF, PAIR_LANE[0], right + HALF, PAIR_LANE[1])
+    s_x = column(true_side, "S", 0)
+    cell.m1(s_x - HALF, S_DROP[0], s_x + HALF, PAIR_LANE[0])
+
+    # keeper nodes labelled for the benches
+    for side, net in ((true_side, "S"), (false_side, "SB")):
+        left, right = column(side, net, 0), column(side, net, 1)
+        cell.text("Metal1.text", net, snap((left + right) / 2), snap(sum(PAIR_LANE) / 2))
+
+    # D and DB on Metal2 from their columns
+    d_y = snap(sum(span(true_side, d_x)) / 2)
+    cell.via("D", d_x, d_y, along="x", metal2="y")
+    cell.landing(d_x, d_y)
+    cell.pin("Metal2", "D", d_x - pin_half, D_LANE - pin_half, d_x + pin_half, d_y + pin_half)
+    db_x = column(false_side, "DB")
+    cell.via("DB", db_x, d_y, along="x", metal2="y")
+    cell.landing(db_x, d_y)
+    cell.drop("DB", db_x, DB_LANE, d_y)
+
+    # SC_FF: Metal2 pin on track 7 and its lane
+    sc_x = template.track_x(template.SC_FF_TRACK)
+    cell.pin("Metal2", "SC_FF", sc_x - pin_half, template.SUPPLY_PIN_SPAN[0], sc_x + pin_half,
+             template.SUPPLY_PIN_SPAN[1])
+
+    # VGND: Metal2 pin on track 1, Metal1 across the tub, then its lane
+    vgnd_x = template.track_x(template.VGND_TRACK)
+    cell.pin("Metal2", "VGND", vgnd_x - pin_half, template.SUPPLY_PIN_SPAN[0], vgnd_x + pin_half,
+             template.SUPPLY_PIN_SPAN[1])
+    vgnd_y = snap(sum(VGND_BAR) / 2)
+    cell.via("VGND", vgnd_x, vgnd_y, along="x", metal2="y")
+    vgnd_via_x = snap(d_x + 0.50)
+    cell.m1(vgnd_x, VGND_BAR[0], vgnd_via_x, VGND_BAR[1])
+    cell.via("VGND", vgnd_via_x, VGND_LANE, along="x")
+
+    # ------------------------------------------------------- zone ---
+
+    # Between the tub and the first device S and SB rise to their lanes and
+    # CKP leaves its poly bar.  Only wiring may sit here (N+ and thin p+ keep
+    # their distance from the nBuLay).
+    sb_x = snap(column(false_side, "SB", 1) + 0.45)
+    cell.m1(column(false_side, "SB", 1), PAIR_LANE[0], sb_x + HALF, PAIR_LANE[1])
+    cell.m1(sb_x - HALF, PAIR_LANE[0], sb_x + HALF, SB_LANE)
+    cell.via("SB", sb_x, SB_LANE)
+    s_rise_x = snap(sb_x + 0.50)
+    cell.m1(s_x - HALF, S_DROP[0], s_rise_x + HALF, S_DROP[1])
+    cell.m1(s_rise_x - HALF, S_DROP[0], s_rise_x + HALF, S_LANE)
+    cell.via("S", s_rise_x, S_LANE)
+    ckp_x = snap(s_rise_x + 0.50)
+    ckp_y = snap(sum(CKP_POLY) / 2)
+    cell.box("GatPoly", ckp_gates[0][0], CKP_POLY[0], ckp_x, CKP_POLY[1])
+    cell.gate_pad(ckp_x, ckp_y)
+
+    n_start = nbulay_x1 + kit.rule("NBL.e")
+    p_start = nbulay_x1 + template.THIN_PPLUS_NBULAY_CLEARANCE
+
+    # ------------------------------------------------ I3, always on ---
+
+    mp1_device, mpa_device = device("MP1"), device("MPA")
+    mna_device, mnb_device = device("MNA"), device("MNB")
+    x = snap(max(p_start, n_start))
+    mp1 = cell.mos("p", x, HV_P_ROOM[0], mp1_device.um("w"), mp1_device.um("l"), 1, ["CKP", "N5"], thick=True)
+    tgo_right = mp1["activ"][2] + kit.rule("TGO.a")
+    mpa_x0 = snap(tgo_right + kit.rule("TGO.b"))
+    mpa = cell.mos("p", mpa_x0, P_BOTTOM, mpa_device.um("w"), mpa_device.um("l"), 1, ["N5", "VDD"])
+    clkd_gate = mpa["gates"][0]
+    n_x0 = snap(clkd_gate[0] - gate_pitch(mna_device.um("l")) - kit.rule("Cnt.c") - size - kit.rule("Cnt.f"))
+    mn = cell.mos("n", n_x0, N_BOTTOM, mna_device.um("w"), mna_device.um("l"), 2, ["VSS", "CKP", "VSS"])
+    if mn["gates"][1] != clkd_gate:
+        raise ValueError(f"{NAME}: gates of MNA and MPA do not line up")
+
+    # CKP: zone, MP1 drain, MNA and MNB drain
+    ckp_left = column(mp1, "CKP")
+    ckp_low = 1.40
+    cell.m1(ckp_x - HALF, 2.42, ckp_x + HALF, ckp_y)
+    cell.m1(ckp_x - HALF, 2.42, ckp_left + HALF, 2.58)
+    cell.m1(ckp_left - HALF, ckp_low, ckp_left + HALF, span(mp1, ckp_left)[1])
+    ckp_mid = column(mn, "CKP")
+    cell.m1(ckp_left - HALF, ckp_low, ckp_mid + HALF, ckp_low + 0.16)
+    cell.m1(ckp_mid - HALF, span(mn, ckp_mid)[1] - 0.01, ckp_mid + HALF, ckp_low + 0.16)
+
+    # N5 over the top
+    n5_left, n5_right = column(mp1, "N5"), column(mpa, "N5")
+    top = span(mp1, n5_left)[1]
+    cell.m1(n5_left - HALF, top - 0.16, n5_right + HALF, top)
+    cell.m1(n5_right - HALF, span(mpa, n5_right)[0], n5_right + HALF, top)
+
+    # SC_FF: contact over MP1, bridge to MNB
+    sc_gate = mp1["gates"][0]
+    sc_x = snap(sum(sc_gate) / 2)
+    sc_y = snap(HV_P_ROOM[0] + mp1_device.um("w") + kit.rule("Cnt.e") + size / 2)
+    cell.box("GatPoly", sc_gate[0], mp1["activ"][3], sc_gate[1], sc_y)
+    cell.gate_pad(sc_x, sc_y)
+    cell.via("SC_FF", sc_x, sc_y, metal2="y")
+    cell.lane("SC_FF", SC_FF_LANE, template.track_x(template.SC_FF_TRACK), sc_x)
+    cell.drop("SC_FF", sc_x, SC_FF_LANE, sc_y)
+    bridge = (1.80, 1.96)
+    mnb_gate = mn["gates"][0]
+    cell.box("GatPoly", sc_gate[0], bridge[0], sc_gate[1], HV_P_ROOM[0])
+    cell.box("GatPoly", sc_gate[0], bridge[0], mnb_gate[1], bridge[1])
+    cell.box("GatPoly", mnb_gate[0], mn["activ"][3], mnb_gate[1], bridge[1])
+
+    # CLKD: one poly line through MNA and MPA, pad on the right
+    clkd_y = 1.67
+    clkd_x = snap(column(mpa, "VDD") + 0.17)
+    cell.box("GatPoly", clkd_gate[0], mn["activ"][3], clkd_gate[1], mpa["activ"][1])
+    cell.box("GatPoly", clkd_gate[0], clkd_y - 0.15, clkd_x, clkd_y + 0.15)
+    cell.gate_pad(clkd_x, clkd_y)
+
+    # rails
+    for device_rows in (mn,):
+        for cx, net in device_rows["columns"]:
+            if net == "VSS":
+                cell.m1(cx - HALF, template.VSS_RAIL[1] - 0.01, cx + HALF, span(device_rows, cx)[1])
+    vdd_x = column(mpa, "VDD")
+    cell.m1(vdd_x - HALF, span(mpa, vdd_x)[0], vdd_x + HALF, template.VDD_RAIL[0] + 0.01)
+    i3_right = max(mn["activ"][2], mpa["activ"][2], clkd_x + 0.15)
+
+    # ------------------------------------------------------ I1, I2 ---
+
+    # left to right: CLKD, I2 gate, VGND and VDD, I1 gate, CLKB
+    i1p, i1n = device("MPI1"), device("MNI1")
+    i2p, i2n = device("MPI2"), device("MNI2")
+    for other, first in ((i2p, i1p), (i2n, i1n)):
+        if (other.um("w"), other.um("l")) != (first.um("w"), first.um("l")):
+            raise ValueError(f"{NAME}: I1 and I2 share their Activ and must be equal")
+    g3_x0 = snap(i3_right + GROUP_SPACE)
+    i_n = cell.mos("n", g3_x0, RAISED_N_BOTTOM, i1n.um("w"), i1n.um("l"), 2, ["CLKD", "VGND", "CLKB"])
+    i_p = cell.mos("p", g3_x0, P_BOTTOM, i1p.um("w"), i1p.um("l"), 2, ["CLKD", "VDD", "CLKB"])
+    (i2_gate, i1_gate) = i_n["gates"]
+    for gx0, gx1 in i_n["gates"]:
+        cell.box("GatPoly", gx0, i_n["activ"][3], gx1, i_p["activ"][1])
+    for net in ("CLKD", "CLKB"):
+        cx = column(i_n, net)
+        cell.m1(cx - HALF, span(i_n, cx)[1] - 0.01, cx + HALF, span(i_p, cx)[0] + 0.01)
+
+    # CLKD back to the pad of I3
+    clkd_col = column(i_n, "CLKD")
+    cell.m1(clkd_x, clkd_y - 0.08, clkd_col + HALF, clkd_y + 0.08)
+
+    # CLKB to the gate of I2, pad over the middle column
+    mid = column(i_n, "VGND")
+    clkb_y = 1.67
+    clkb_x = snap(i1_gate[0] - kit.rule("Gat.b") - 0.15)
+    cell.box("GatPoly", i2_gate[0], clkb_y - 0.15, clkb_x + 0.15, clkb_y + 0.15)
+    cell.gate_pad(clkb_x, clkb_y, area=False)
+    clkb_col = column(i_n, "CLKB")
+    cell.m1(clkb_x, clkb_y - 0.08, clkb_col + HALF, clkb_y + 0.08)
+
+    # CLK from its lane to the gate of I1, pad under the CLKB column
+    clk_pad_y = CLK_LANE
+    cell.box("GatPoly", i1_gate[0], clk_pad_y - 0.15, i1_gate[1], i_n["activ"][1])
+    cell.box("GatPoly", i1_gate[0], clk_pad_y - 0.15, clkb_col, clk_pad_y + 0.15)
+    cell.gate_pad(clkb_col, clk_pad_y)
+    cell.via("CLK", clkb_col, CLK_LANE, along="x")
+    cell.lane("CLK", CLK_LANE, clk_via_x, clkb_col)
+
+    # VGND and VDD
+    cell.via("VGND", mid, VGND_LANE)
+    cell.landing(mid, VGND_LANE)
+    cell.m1(mid - HALF, span(i_p, mid)[0], mid + HALF, template.VDD_RAIL[0] + 0.01)
+    g3_right = i_n["activ"][2]
+
+    # ------------------------------------------------- data inverter ---
+
+    mpd, mnd = device("MPD"), device("MND")
+    g1_x0 = snap(g3_right + GROUP_SPACE)
+    d_n = cell.mos("n", g1_x0, N_BOTTOM, mnd.um("w") / mnd.fingers, mnd.um("l"), mnd.fingers,
+                   ["VGND", "DB", "VGND"])
+    d_p = cell.mos("p", g1_x0, P_BOTTOM, mpd.um("w") / mpd.fingers, mpd.um("l"), mpd.fingers,
+                   ["VDD", "DB", "VDD"])
+    for gx0, gx1 in d_n["gates"]:
+        cell.box("GatPoly", gx0, d_n["activ"][3], gx1, d_p["activ"][1])
+    db_col = column(d_n, "DB")
+    cell.m1(db_col - HALF, span(d_n, db_col)[1] - 0.01, db_col + HALF, span(d_p, db_col)[0] + 0.01)
+    cell.via("DB", db_col, DB_LANE)
+    cell.lane("DB", DB_LANE, db_x, db_col)
+
+    # D: both gates on one bar, pad over the left source column
+    left, right = column(d_n, "VGND", 0), column(d_n, "VGND", 1)
+    cell.box("GatPoly", left, D_LANE - 0.15, d_n["gates"][1][1], D_LANE + 0.15)
+    cell.gate_pad(left, D_LANE)
+    cell.via("D", left, D_LANE, along="x")
+    cell.lane("D", D_LANE, d_x, left)
+
+    # sources: the left one from below the D pad, the right one on the lane
+    low = snap(span(d_n, left)[0] + 0.145)
+    cell.via("VGND", left, low, metal2="y")
+    cell.m1(left - 0.145, 0.45, left + 0.145, low + 0.145)
+    cell.drop("VGND", left, low, VGND_LANE)
+    cell.via("VGND", right, VGND_LANE)
+    for cx in (left, right):
+        cell.m1(cx - HALF, span(d_p, cx)[1] - 0.01, cx + HALF, template.VDD_RAIL[0] + 0.01)
+    g1_right = d_n["activ"][2]
+
+    # -------------------------------------------------------- keeper ---
+
+    # MPC1 (S side) and MPC2 (SB side) on two Activs, MNC1 and MNC2 on one
+    # under them sharing VSS.  Each side's gates meet on one poly bar.
+    mpc, mnc = device("MPC1"), device("MNC1")
+    for name, model in (("MPC2", mpc), ("MNC2", mnc)):
+        if (device(name).um("w"), device(name).um("l"), device(name).fingers) != \
+                (model.um("w"), model.um("l"), model.fingers):
+            raise ValueError(f"{NAME}: {name} must equal the other side of the keeper")
+    k_x0 = snap(g1_right + kit.rule("TGO.a") + kit.rule("TGO.b"))
+    p_width = mpc.um("w") / mpc.fingers
+    left_p = cell.mos("p", k_x0, HV_P_ROOM[0], p_width, mpc.um("l"), mpc.fingers, ["S", "VDD", "S"], thick=True)
+    right_x0 = snap(left_p["activ"][2] + kit.rule("Act.b"))
+    right_p = cell.mos("p", right_x0, HV_P_ROOM[0], p_width, mpc.um("l"), mpc.fingers, ["SB", "VDD", "SB"],
+                       thick=True)
+    p_x1 = right_p["activ"][2]
+    n_length = activ_length(2, mnc.um("l"))
+    n_x0 = snap((k_x0 + p_x1 - n_length) / 2)
+    keep_n = cell.mos("n", n_x0, HV_N_BOTTOM, mnc.um("w"), mnc.um("l"), 2, ["S", "VSS", "SB"], thick=True)
+    oxide = (k_x0 - kit.rule("TGO.a"), HV_N_BOTTOM - kit.rule("TGO.c"),
+             p_x1 + kit.rule("TGO.a"), HV_P_ROOM[0] + p_width + kit.rule("TGO.c"))
+    cell.box("ThickGateOx", *oxide)
+
+    # gate bars: SB on the left, S on the right
+    (sb_gate, s_gate) = keep_n["gates"]
+    bar_y = KEEPER_BAR
+    cell.box("GatPoly", left_p["gates"][0][0], bar_y - 0.10, sb_gate[1], bar_y + 0.10)
+    cell.box("GatPoly", s_gate[0], bar_y - 0.10, right_p["gates"][1][1], bar_y + 0.10)
+    for gx0, gx1 in left_p["gates"] + right_p["gates"]:
+        cell.box("GatPoly", gx0, bar_y, gx1, HV_P_ROOM[0])
+    for gx0, gx1 in keep_n["gates"]:
+        cell.box("GatPoly", gx0, keep_n["activ"][3], gx1, bar_y)
+
+    # S: P1 drains and MNC1 drain on the S lane, S gates by a pad under MPC2
+    s_cols = [x for x, net in left_p["columns"] if net == "S"]
+    for cx in s_cols:
+        cell.m1(cx - HALF, S_LANE - 0.145, cx + HALF, span(left_p, cx)[0] + 0.01)
+        cell.via("S", cx, S_LANE)
+    n_s = column(keep_n, "S")
+    cell.m1(n_s - HALF, span(keep_n, n_s)[1] - 0.01, n_s + HALF, S_LANE)
+    cell.via("S", n_s, S_LANE, along="x")
+    s_pad = snap((column(right_p, "VDD") + column(right_p, "SB", 1)) / 2)
+    cell.gate_pad(s_pad, bar_y)
+    cell.via("S", s_pad, bar_y, metal2="y")
+    cell.drop("S", s_pad, bar_y, S_LANE)
+
+    # SB: P2 drains on the SB lane, MNC2 drain up to P2 and across to the SB gates
+    sb_cols = [x for x, net in right_p["columns"] if net == "SB"]
+    for cx in sb_cols:
+        cell.via("SB", cx, SB_LANE)
+    cell.landing(sb_cols[1], SB_LANE)
+    n_sb = column(keep_n, "SB")
+    jog = (1.95, 2.11)
+    cell.m1(n_sb - HALF, span(keep_n, n_sb)[1] - 0.01, n_sb + HALF, jog[1])
+    cell.m1(sb_cols[0] - HALF, jog[0], n_sb + HALF, jog[1])
+    cell.m1(sb_cols[0] - HALF, jog[0], sb_cols[0] + HALF, span(right_p, sb_cols[0])[0] + 0.01)
+    sb_pad = snap(s_cols[1] - 0.16)
+    cell.gate_pad(sb_pad, bar_y, area=False)
+    cross = (1.25, 1.41)
+    cell.m1(sb_pad - HALF, cross[0], n_sb + HALF, cross[1])
+    cell.m1(sb_pad - HALF, cross[0], sb_pad + HALF, bar_y)
+
+    # rails
+    cell.m1(column(keep_n, "VSS") - HALF, template.VSS_RAIL[1] - 0.01, column(keep_n, "VSS") + HALF,
+            span(keep_n, column(keep_n, "VSS"))[1])
+    for side in (left_p, right_p):
+        cx = column(side, "VDD")
+        cell.m1(cx - HALF, span(side, cx)[1] - 0.01, cx + HALF, template.VDD_RAIL[0] + 0.01)
+    keeper_right = oxide[2]
+
+    # ------------------------------------------------------ Q driver ---
+
+    mpq, mnq = device("MPQ"), device("MNQ")
+    q_x0 = snap(keeper_right + kit.rule("TGO.b"))
+    q_n = cell.mos("n", q_x0, N_BOTTOM, mnq.um("w"), mnq.um("l"), 1, ["VGND", "Q"])
+    q_p = cell.mos("p", q_x0, P_BOTTOM, mpq.um("w"), mpq.um("l"), 1, ["VDD", "Q"])
+    q_gate = q_n["gates"][0]
+    cell.box("GatPoly", q_gate[0], q_n["activ"][3], q_gate[1], q_p["activ"][1])
+    source = column(q_n, "VGND")
+    q_pad_y = 1.70
+    cell.box("GatPoly", source, q_pad_y - 0.15, q_gate[1], q_pad_y + 0.15)
+    cell.gate_pad(source, q_pad_y)
+    cell.via("SB", source, q_pad_y, metal2="y")
+    cell.drop("SB", source, q_pad_y, SB_LANE)
+    cell.via("VGND", source, VGND_LANE)
+    cell.m1(source - HALF, span(q_p, source)[1] - 0.01, source + HALF, template.VDD_RAIL[0] + 0.01)
+    q_col = column(q_n, "Q")
+    cell.pin("Metal1", "Q", q_col - HALF, span(q_n, q_col)[0], q_col + HALF, span(q_p, q_col)[1])
+
+    # lanes to their last stops
+    cell.lane("S", S_LANE, s_rise_x, s_pad)
+    cell.lane("SB", SB_LANE, sb_x, source)
+    cell.lane("VGND", VGND_LANE, vgnd_via_x, source)
+
+    # pSD over every PMOS right of the tub
+    cell.box("pSD", mp1["activ"][0] - kit.rule("pSD.i1"), template.PMOS_PSD[0],
+             cell.width + template.PSD_SIDE_OVERHANG, template.PMOS_PSD[1])
+
+    right_edge = max(q_n["activ"][2], q_p["activ"][2]) + EDGE_SPACE
+    if right_edge > cell.width + 1e-6:
+        raise ValueError(f"{NAME}: devices reach x = {right_edge} um, past the {cell.width} um frame")
+    cell.check_thin_pplus()
+    cell.check_psd_sides()
+    return cell, {"tub": tub, "right": right_edge}
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {sys.argv[0]} OUTPUT.gds")
+    cell, _ = build()
+    cell.write(sys.argv[1])
