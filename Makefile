@@ -64,18 +64,19 @@ RUN_LVS      := $(PY) $(KIT_TECH)/klayout/tech/lvs/run_lvs.py --run_mode=deep
 MAGIC        := magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc cestor/tech/extract_devices.tcl
 MARKERS       = echo "$(1): $$(grep -c '<item>' $(1)) markers"; (grep -o "<category>[^<]*</category>" $(1) || true) | sort | uniq -c
 
-# $(call DRC,folder,name): kit DRC of folder/name.gds with top cell NAME, into
-# a fresh run folder, so that a crash leaves no report behind to be read
-DRC           = rm -rf $(ACCEPT)/drc/$(2); $(RUN_DRC) --path=$(1)/$(2).gds --topcell=$$(echo $(2) | tr a-z A-Z) \
-                --run_dir=$(ACCEPT)/drc/$(2) > $(ACCEPT)/drc/$(2).out 2>&1
+# $(call DRC,folder,name,runs): kit DRC of folder/name.gds with top cell NAME,
+# into a fresh run folder under runs, so that a crash leaves no report behind
+# to be read
+DRC           = rm -rf $(3)/$(2); $(RUN_DRC) --path=$(1)/$(2).gds --topcell=$$(echo $(2) | tr a-z A-Z) \
+                --run_dir=$(3)/$(2) > $(3)/$(2).out 2>&1
 
-# $(call EXTRACT,folder,name): Magic device list of a flat layout
-EXTRACT       = CESTOR_GDS=$(1)/$(2).gds CESTOR_TOP=$$(echo $(2) | tr a-z A-Z) CESTOR_OUT=$(ACCEPT)/extract/$(2) \
-                $(MAGIC) < /dev/null > $(ACCEPT)/extract/$(2).log 2>&1
+# $(call EXTRACT,folder,name,runs): Magic device list of a flat layout
+EXTRACT       = CESTOR_GDS=$(1)/$(2).gds CESTOR_TOP=$$(echo $(2) | tr a-z A-Z) CESTOR_OUT=$(3)/$(2) \
+                $(MAGIC) < /dev/null > $(3)/$(2).log 2>&1
 
-.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-magic accept-controls
+.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-magic accept-controls tub-arrays
 
-acceptance: accept-models accept-drc accept-lvs accept-signoff accept-magic
+acceptance: accept-models accept-drc accept-lvs accept-signoff accept-magic tub-arrays
 
 build/gds/ISO_ACCEPT.gds: layout/ISO_ACCEPT.py cestor/*.py build/gds/FOOT_SLP.gds | setup
 	@mkdir -p $(@D) $(ACCEPT)
@@ -92,9 +93,9 @@ accept-models:
 # clean. Each control island must fail on the rules named for it.
 accept-drc: build/gds/ISO_ACCEPT.gds
 	@mkdir -p $(ACCEPT)/drc
-	$(call DRC,build/gds,ISO_ACCEPT)
-	$(call DRC,$(ACCEPT),arrays)
-	$(call DRC,$(ACCEPT),controls) || true
+	$(call DRC,build/gds,ISO_ACCEPT,$(ACCEPT)/drc)
+	$(call DRC,$(ACCEPT),arrays,$(ACCEPT)/drc)
+	$(call DRC,$(ACCEPT),controls,$(ACCEPT)/drc) || true
 	$(PY) -m cestor.markers $(ACCEPT)/drc/arrays/arrays_ARRAYS_full.lyrdb $(ACCEPT)/arrays.islands.json
 	$(PY) -m cestor.markers $(ACCEPT)/drc/controls/controls_CONTROLS_full.lyrdb $(ACCEPT)/controls.islands.json \
 	  --misses signoff/pending
@@ -119,7 +120,7 @@ accept-magic: build/gds/ISO_ACCEPT.gds
 	@mkdir -p $(ACCEPT)/extract
 	for gds in $(ACCEPT)/magic/*.gds; do \
 	  name=$$(basename $$gds .gds); \
-	  $(call EXTRACT,$(ACCEPT)/magic,$$name); \
+	  $(call EXTRACT,$(ACCEPT)/magic,$$name,$(ACCEPT)/extract); \
 	  $(PY) -m cestor.devices $(ACCEPT)/extract/$$name/$${name^^}.spice --pmos $$(cat $(ACCEPT)/magic/$$name.pmos); \
 	done
 
@@ -140,9 +141,43 @@ accept-controls: build/gds/ISO_ACCEPT.gds
 	grep 'pnpmpa: 1 in the layout' $(ACCEPT)/controls/band_exact.out
 	@mkdir -p $(ACCEPT)/extract
 	for name in band_exact_inv_row tiehi_row; do \
-	  $(call EXTRACT,$(ACCEPT)/magic_controls,$$name); \
+	  $(call EXTRACT,$(ACCEPT)/magic_controls,$$name,$(ACCEPT)/extract); \
 	  $(PY) -m cestor.devices $(ACCEPT)/extract/$$name/$${name^^}.spice --expect-pnp; \
 	done
+
+# ------------------------------------------------------------- tub arrays ---
+
+# Each drawn tub slice meets the kit cells at every offset and itself across
+# both rails, as ISO_ACCEPT does in its arrays. make tub-arrays
+# TUB_DRAWN=ISO_ACCEPT runs the same steps on the acceptance slice.
+TUB_DRAWN    := CPFF_X1
+TUB_ARRAYS   := build/arrays
+
+# The kit DRC runs one at a time, because the extra-rule deck has crashed with
+# several runs at once. A run that stops early logs no total run time and
+# writes no full report, and either fails the target. Every step is run, so
+# that one pass shows all results, and the target fails at the end.
+tub-arrays: $(TUB_DRAWN:%=build/gds/%.gds) $(TUB_DRAWN:%=cdl/%.cdl)
+	status=0; \
+	for cell in $(TUB_DRAWN); do \
+	  folder=$(TUB_ARRAYS)/$$cell; \
+	  rm -rf $$folder; \
+	  $(PY) -m cestor.tub_arrays build/gds/$$cell.gds $$cell $$folder || { status=1; continue; }; \
+	  mkdir -p $$folder/drc $$folder/extract; \
+	  SECONDS=0; \
+	  $(call DRC,$$folder,arrays,$$folder/drc) || true; \
+	  echo "$$cell: kit DRC of the arrays took $$SECONDS s"; \
+	  grep -q 'Total DRC Run time' $$folder/drc/arrays.out || { echo "$$cell: kit DRC did not finish" >&2; status=1; }; \
+	  $(PY) -m cestor.markers $$folder/drc/arrays/arrays_ARRAYS_full.lyrdb $$folder/arrays.islands.json || status=1; \
+	  for gds in $$folder/magic/*.gds; do \
+	    name=$$(basename $$gds .gds); \
+	    SECONDS=0; \
+	    $(call EXTRACT,$$folder/magic,$$name,$$folder/extract) || status=1; \
+	    echo "$$cell: Magic extraction of $$name took $$SECONDS s"; \
+	    $(PY) -m cestor.devices $$folder/extract/$$name/$${name^^}.spice --pmos $$(cat $$folder/magic/$$name.pmos) || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------ tests ---
 

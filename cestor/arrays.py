@@ -20,6 +20,12 @@ ISLAND_GAP      = 10.0
 STRAP_CLEARANCE = 1.0
 EXPECTATIONS    = ("clean", "fail", "record")
 
+# neighbours of a tub slice
+END_CELL        = "sg13g2_fill_8"
+KIT_NEIGHBOURS  = ("sg13g2_fill_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1")
+ROW_CELL        = "sg13g2_inv_1"
+ROW_OFFSETS     = 3
+
 
 class ArrayError(ValueError):
     pass
@@ -177,3 +183,78 @@ class Array:
         keys = ("name", "x0", "x1", "expect", "required", "allowed")
         islands = [{key: island[key] for key in keys} for island in self.islands]
         Path(path).with_suffix(".islands.json").write_text(json.dumps(islands, indent=1) + "\n")
+
+
+# ----------------------------------------------------------- tub arrays ---
+
+def kit_islands(array, cell, kit_layout):
+    """The tub under, beside and over each kit neighbour at every site offset.
+
+    Row 0 holds abutted tubs between two kit cells, and rows -1 and 1 hold
+    the kit cell tiled and flipped, across VSS and across VDD.  Spacers
+    between the tubs step them through every residue of the kit cell's width.
+    """
+    tub = sites_of(cell)
+    for kit_name in KIT_NEIGHBOURS:
+        array.island(kit_name.replace("sg13g2_", "kit_"))
+        period = sites_of(array.add(kit_layout.cell(kit_name)))
+        spacer = fillers(spacer_for(tub, period))
+        for name in spacer:
+            array.add(kit_layout.cell(name))
+        middle = [kit_name]
+        for _ in range(period):
+            middle += [cell.name] + spacer
+        end = array.row(0, 0, middle + [kit_name])
+        count = -(-round(end / template.SITE_WIDTH) // period)
+        array.row(-1, 0, [kit_name] * count)
+        array.row(1, 0, [kit_name] * count)
+
+
+def self_island(array, cell, kit_layout):
+    """The tub against itself, across VSS at every site offset and across VDD aligned."""
+    array.island("self")
+    array.add(kit_layout.cell("sg13g2_fill_1"))
+    tub = sites_of(cell)
+    array.row(0, 0, [cell.name] * tub)
+    array.row(1, 0, [cell.name] * tub)
+    array.row(-1, 0, [cell.name, "sg13g2_fill_1"] * tub)
+
+
+def clean_arrays(cell, kit_layout):
+    """Every pair of the placement rule that must pass the kit's DRC."""
+    array = Array("ARRAYS", kit_layout.cell(END_CELL))
+    array.add(cell)
+    kit_islands(array, cell, kit_layout)
+    self_island(array, cell, kit_layout)
+    return array
+
+
+def kit_row_over(cell, kit_layout, offset, name, kit_name=ROW_CELL):
+    """The tub under a flipped row of a kit cell, shifted by offset sites; returns the kit cell count."""
+    array = Array(name, kit_layout.cell(END_CELL))
+    other = array.add(kit_layout.cell(kit_name))
+    own = array.add(cell)
+    pad = fillers(offset)
+    for filler in set(pad):
+        array.add(kit_layout.cell(filler))
+    count = -(-(offset + sites_of(own)) // sites_of(other))
+    array.island(kit_name, "record")
+    array.row(0, 0, pad + [cell.name])
+    array.row(1, 0, [kit_name] * count)
+    return array, count
+
+
+def magic_rows(cell, kit_layout, folder, own_pmos):
+    """The tub under rows of inverters at each offset, with the PMOS count each must give.
+
+    The layouts are flat because Magic reads the kit's layers cell by cell,
+    and a kit cell read on its own would not see the tub.  Each inverter
+    holds one PMOS.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for offset in range(ROW_OFFSETS):
+        array, inverters = kit_row_over(cell, kit_layout, offset, f"INV_ROW_{offset}")
+        stem = array.name.lower()
+        array.write(folder / f"{stem}.gds", islands=False, flat=True)
+        (folder / f"{stem}.pmos").write_text(f"{inverters + own_pmos}\n")

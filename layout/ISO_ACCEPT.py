@@ -8,15 +8,13 @@ from pathlib import Path
 import klayout.db as db
 
 from cestor import kit, template
-from cestor.arrays import KIT_FILLERS, Array, fillers, kit_cells, sites_of, spacer_for
+from cestor.arrays import (END_CELL, KIT_FILLERS, Array, clean_arrays, fillers, kit_cells, kit_row_over, magic_rows,
+                           sites_of)
 from cestor.draw import DBU, Slice, activ_length, psd_side_clearance, snap
 
 NAME             = "ISO_ACCEPT"
-KIT_NEIGHBOURS   = ("sg13g2_fill_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1")
-END_CELL         = "sg13g2_fill_8"
 STACK            = 4
 OVER_VDD_FAILING = (1, 6)
-INV_OFFSETS      = 3
 PMOS_PER_SLICE   = 2
 
 PMOS_SPAN        = (2.10, 3.22)
@@ -115,47 +113,6 @@ def build(layout=None, band_margin=BAND_MARGIN, checked=True):
 
 # --------------------------------------------------------- test layouts ---
 
-def kit_islands(array, slice_cell, kit_layout):
-    """The tub under, beside and over each kit neighbour at every site offset.
-
-    Row 0 holds abutted tubs between two kit cells, and rows -1 and 1 hold
-    the kit cell tiled and flipped, across VSS and across VDD.  Spacers
-    between the tubs step them through every residue of the kit cell's width.
-    """
-    tub = sites_of(slice_cell.cell)
-    for kit_name in KIT_NEIGHBOURS:
-        array.island(kit_name.replace("sg13g2_", "kit_"))
-        period = sites_of(array.add(kit_layout.cell(kit_name)))
-        spacer = fillers(spacer_for(tub, period))
-        for name in spacer:
-            array.add(kit_layout.cell(name))
-        middle = [kit_name]
-        for _ in range(period):
-            middle += [NAME] + spacer
-        end = array.row(0, 0, middle + [kit_name])
-        count = -(-round(end / template.SITE_WIDTH) // period)
-        array.row(-1, 0, [kit_name] * count)
-        array.row(1, 0, [kit_name] * count)
-
-
-def self_island(array, slice_cell, kit_layout):
-    """The tub against itself, across VSS at every site offset and across VDD aligned."""
-    array.island("self")
-    array.add(kit_layout.cell("sg13g2_fill_1"))
-    tub = sites_of(slice_cell.cell)
-    array.row(0, 0, [NAME] * tub)
-    array.row(1, 0, [NAME] * tub)
-    array.row(-1, 0, [NAME, "sg13g2_fill_1"] * tub)
-
-
-def clean_arrays(slice_cell, kit_layout):
-    array = Array("ARRAYS", kit_layout.cell(END_CELL))
-    array.add(slice_cell.cell)
-    kit_islands(array, slice_cell, kit_layout)
-    self_island(array, slice_cell, kit_layout)
-    return array
-
-
 def control_arrays(slice_cell, kit_layout, footer_gds):
     """Pairs that the placement rule forbids, and the stack without its VDD strap."""
     array = Array("CONTROLS", kit_layout.cell(END_CELL))
@@ -186,21 +143,6 @@ def control_arrays(slice_cell, kit_layout, footer_gds):
     return array
 
 
-def kit_row_over(slice_cell, kit_layout, offset, name, kit_name="sg13g2_inv_1"):
-    """The tub under a flipped row of a kit cell, shifted by offset sites; returns the kit cell count."""
-    array = Array(name, kit_layout.cell(END_CELL))
-    other = array.add(kit_layout.cell(kit_name))
-    own = array.add(slice_cell.cell)
-    pad = fillers(offset)
-    for filler in set(pad):
-        array.add(kit_layout.cell(filler))
-    count = -(-(offset + sites_of(own)) // sites_of(other))
-    array.island(kit_name, "record")
-    array.row(0, 0, pad + [NAME])
-    array.row(1, 0, [kit_name] * count)
-    return array, count
-
-
 # ------------------------------------------------------------- controls ---
 
 def controls(folder, kit_layout):
@@ -211,12 +153,12 @@ def controls(folder, kit_layout):
     exact.write(folder / "band_exact" / f"{NAME}.gds")
     magic = folder.parent / "magic_controls"
     magic.mkdir(exist_ok=True)
-    array, _ = kit_row_over(exact, kit_layout, 0, "BAND_EXACT_INV_ROW")
+    array, _ = kit_row_over(exact.cell, kit_layout, 0, "BAND_EXACT_INV_ROW")
     array.write(magic / "band_exact_inv_row.gds", islands=False, flat=True)
 
     # thin p+ of sg13g2_tiehi reaches y = 3.60 um, over the nBuLay past the top edge
     correct, _ = build()
-    array, _ = kit_row_over(correct, kit_layout, 0, "TIEHI_ROW", "sg13g2_tiehi")
+    array, _ = kit_row_over(correct.cell, kit_layout, 0, "TIEHI_ROW", "sg13g2_tiehi")
     array.write(magic / "tiehi_row.gds", islands=False, flat=True)
 
     # ring under nmosi.d on the left, NWell under nmosi.c from the iso Activ on the right
@@ -247,17 +189,11 @@ def layouts(cell, folder, footer_gds):
     kit_layout = kit_cells()
 
     # kit DRC: arrays that must be clean, pairs that must fail
-    clean_arrays(cell, kit_layout).write(folder / "arrays.gds")
+    clean_arrays(cell.cell, kit_layout).write(folder / "arrays.gds")
     control_arrays(cell, kit_layout, footer_gds).write(folder / "controls.gds")
 
-    # Magic: the tub under a flipped row of inverters, flattened because Magic
-    # reads the kit's layers cell by cell and a kit cell would not see the tub
-    magic = folder / "magic"
-    magic.mkdir(exist_ok=True)
-    for offset in range(INV_OFFSETS):
-        array, inverters = kit_row_over(cell, kit_layout, offset, f"INV_ROW_{offset}")
-        array.write(magic / f"{array.name.lower()}.gds", islands=False, flat=True)
-        (magic / f"{array.name.lower()}.pmos").write_text(f"{inverters + PMOS_PER_SLICE}\n")
+    # Magic: the tub under a flipped row of inverters
+    magic_rows(cell.cell, kit_layout, folder / "magic", PMOS_PER_SLICE)
     controls(folder / "controls", kit_layout)
 
 
