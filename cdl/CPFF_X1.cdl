@@ -32,7 +32,11 @@ MNC1 S SB VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPC2 SB S VDD VDD sg13_hv_pmos m=1 w=1.0u l=0.4u ng=2
 MNC2 SB S VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 
+* restoring PMOS P1-2, as narrow as the clock-to-Q of the kit flip-flop allows
+MPR1 S SB VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MPR2 SB S VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+
 * Q driver
 MPQ Q SB VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNQ Q SB VGND VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNQ Q SB VGND VSS sg13_lv_nmos m=1 w=0.94u l=0.13u ng=1
 .ENDS

@@ -38,8 +38,9 @@ and stands in ``signoff/pending``.
        own macro grid.
      - Kit DRC on a four-high stack of the acceptance structure: NBL.c,
        NBL.d and NW.b1 without a VDD strap, clean with it
-       (``doc/isolated_nmos.rst``, section 4). Column DRC and the routed
-       block: not yet run.
+       (``doc/isolated_nmos.rst``, section 4). ``make tub-arrays``:
+       CPFF_X1 over itself across VSS at all 52 offsets, VDD rails joined,
+       is clean. Column DRC and the routed block: not yet run.
    * - B3
      - With the nBuLay 0.75 um above VSS, kit cells with N+ Activ 0.18 um
        above their VSS edge sit 0.93 um from it across a shared rail (NBL.e).
@@ -76,14 +77,18 @@ and stands in ``signoff/pending``.
      - high
      - Margin window from the SC_FF rise to the first CLK edge after its
        fall, signed by the bit, and a start from ``.ic``.
-     - bench/retention.sp: not yet run.
+     - ``signoff run``, bench/retention.sp on the extracted pair:
+       keeper_margin_ratio 0.931 (tt) and 0.937 (ss). Under the fault
+       keeper_source_on_vgnd it is -1.01 at both corners.
    * - O4
      - One 0.63 um finger per pass gate loses the write, and the CPFF_X2
        driver slows the restore past 1 ns.
      - medium
      - Two fingers per pass gate, a two-stage CPFF_X2 driver, and
        bench/write.sp for every variant.
-     - bench/write.sp: not yet run.
+     - ``signoff run``, bench/write.sp on the extracted CPFF_X1: the high
+       node reaches 90% of VDD in 0.222 ns (tt) and 0.339 ns (ss), with
+       P1-2 (C1, C2). CPFF_X2 and CPLT_X1: not yet run.
    * - O5
      - CKP re-arms through the hv MP1 in about 0.8 ns at ss, so a short CLK
        low phase loses the next write.
@@ -96,7 +101,9 @@ and stands in ``signoff/pending``.
      - high
      - Wake condition stated, vgnd_restore_ratio row, readback 100 ps after
        the SC_FF fall.
-     - bench/retention.sp and the fault wait_removed: not yet run.
+     - ``signoff run``: vgnd_restore_ratio is -0.001 at both corners with
+       the wait. Under the fault wait_removed it is 1.01 (tt) and 1.03 (ss)
+       and both bits read back wrong.
    * - L3
      - In drowsy mode VGND sits at 0.08 to 0.19 VDD, below the first
        window of 0.2 to 0.6.
@@ -109,7 +116,9 @@ and stands in ``signoff/pending``.
        and SB void the run.
      - medium
      - S and SB carry Metal1 labels in every keeper cell.
-     - The faults check on keeper_source_on_vgnd: not yet run.
+     - CPFF_X1 labels S and SB as Metal1 text. The faults check catches
+       keeper_source_on_vgnd through retention_keeper_margin and
+       retention_readback, on the patched and extracted layout.
    * - L5
      - Magic reads thin-oxide p+ near a narrow NWell and nBuLay band as a
        pnpMPA, and the tub's isolbox diode is in no netlist.
@@ -233,7 +242,10 @@ The cases are listed below.
        cells in no check but the COL16 DRC, which holds only its own rows.
      - medium
      - Each tub slice goes through the same arrays when it is drawn.
-     - Not yet run (``plan:check:tub_cell_arrays``).
+     - ``make tub-arrays``: CPFF_X1 against sg13g2_fill_2, sg13g2_inv_1 and
+       sg13g2_dfrbpq_1 at every offset and against itself gives no marker,
+       and Magic finds no pnp under rows of sg13g2_inv_1. CPFF_X2 and
+       CPLT_X1: not yet run (``plan:check:tub_cell_arrays``).
    * - A5
      - Signoff's routed check compares the block's own instances with their
        drawing, so a stale tub slice inside COL16 would go unseen.
@@ -303,3 +315,75 @@ arrays, and a fresh reading of the revision found the cases below.
        the tub area and the inner pass gates. A row still missed after three
        recorded attempts stays pending, marked out of reach.
      - bench/standby.sp: not yet run (``plan:study:standby_parts``).
+
+5 CPFF_X1
+=========
+
+Drawing and extracting CPFF_X1 raised the cases below. The figures are from
+``signoff run`` and ``signoff sim`` on the extracted cell unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the plan's first sizing and a first floorplan whose keeper sat
+       at the far end, S and SB carried 7.9 and 7.1 fF of Metal2 lane
+       wiring. The pulse of 93 ps (tt, on the schematic) left the writes
+       to the hv keeper, and the extracted write of 1 failed at ss.
+     - high
+     - Keeper and Q driver next to the tub, S on Metal1 and SB on Metal1
+       and poly (3.0 and 4.5 fF). I1 and I2 with 0.26 um gates, for a
+       pulse of 165 ps (tt) and 221 ps (ss), CLK at VDD/2 to CKP at VDD/2. P1-2 added, as the plan
+       asks when the restore misses 1 ns.
+     - write_errors and write_restore_cpff_x1 rows: 0 errors, 0.222 ns (tt)
+       and 0.339 ns (ss).
+   * - C2
+     - P1-2 at 0.3 um with the 0.74 um MNQ gave a clock-to-Q of 1.03 (tt)
+       and 1.07 (ss) times that of sg13g2_dfrbpq_1 at 100 MHz. Wider P1-2
+       fight the pull-down of the low keeper node, and P1-2 alone would
+       have to be 0.5 um wide.
+     - medium
+     - P1-2 at 0.4 um and MNQ at 0.94 um. One of P1-2 is off in sleep and
+       leaks; by the device survey's per-um figures about 17 pA (tt) and
+       156 pA (ss) a bit.
+     - write_clk_q_cpff_x1 row: 0.965 (tt) and 0.966 (ss). Leakage:
+       bench/standby.sp, not yet run (``plan:study:standby_parts``).
+   * - C3
+     - CKP re-arms through MP1 slowly, as O5 found. With a CLK low phase of
+       1.9 ns CKP was at 0.82 V of 1.08 V at the next edge at ss, and the
+       write of 1 failed.
+     - medium
+     - bench/write.sp uses the accumulator's 100 MHz clock, after whose
+       4.9 ns low phase CKP is at 1.09 V. The min_pulse_width comes from
+       the sweep.
+     - CLK low-time sweep: not yet run (``plan:study:clk_low_sweep``).
+   * - C4
+     - Five footer time constants with C from the extracted netlists fall
+       10 to 12 times short of the simulated wake discharge, because the
+       wiring is a small part of the charge on VGND.
+     - medium
+     - No change to the design. The hand model has to count the device and
+       node charge on VGND.
+     - ``tests/test_vgnd_discharge.py``, listed miss
+       ``plan:check:vgnd_discharge_hand``.
+   * - C5
+     - The footer's gate couples into VGND. At ss VGND is at 1.11 V when SC
+       crosses VDD/2 at wake, above its sleep level of 0.98 V.
+     - low
+     - None. The wake peak is discharged within 0.3 ns, well inside
+       t_wait.
+     - retention_vgnd_restore and retention_readback rows.
+   * - C6
+     - The tub with its side clearances takes 10.2 um and P1-2 with the keeper
+       6 um, so the cell is 52 sites wide, 94.35 um2 against the goal of
+       73.5 um2.
+     - low
+     - None yet, the goal stays open.
+     - ``cestor:goals:CPFF_X1.area_um2`` in ``signoff/pending``.

@@ -25,8 +25,8 @@ kit's layer properties and DRC rule table by ``cestor/kit.py``.
 lclayout is the first choice for placing and routing a cell's transistors. Its
 technology file ``cestor/tech/lclayout_sg13g2.py`` takes every value from the
 same two modules. A cell that lclayout cannot make clean in the kit's DRC is
-drawn with ``klayout.db`` through ``cestor/draw.py`` instead. Both cells of
-this release are drawn that way, for the reasons in section 2.
+drawn with ``klayout.db`` through ``cestor/draw.py`` instead. Every cell of
+this release is drawn that way, for the reasons in section 2.
 
 2 Cells drawn in klayout.db
 ===========================
@@ -52,6 +52,13 @@ The table below names each cell drawn without lclayout and the reason.
      - The footer has no NWell and one hv NMOS with 2 um fingers from
        y = 0.77 to 2.77 um, a template of its own that lclayout's row
        model (an NMOS and a PMOS row under an NWell) cannot express.
+   * - CPFF_X1
+     - The pass gates sit in the isolated p-well of the tub, whose NWell
+       ring, nBuLay and body tap lclayout cannot draw, and the keeper, MP1
+       and the lv devices mix two gate oxides as in AON_NOR. The layout
+       source places the tub at the left edge under the pin tracks, then
+       I3, I1 and I2, the data inverter, the keeper and the Q driver, and
+       routes the long nets on Metal2 lanes across the cell.
 
 3 lclayout trial on AON_NOR
 ===========================

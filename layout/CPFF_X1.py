@@ -8,22 +8,22 @@ from cestor import cdl, kit, template
 from cestor.draw import Slice, activ_length, gate_pitch, snap
 
 NAME      = "CPFF_X1"
-SITES     = 47
+SITES     = 52
 SCHEMATIC = Path(__file__).parent.parent / "cdl" / f"{NAME}.cdl"
 
 # Metal2 lanes, centres
 CLK_LANE   = 0.56
 VGND_LANE  = 0.97
-D_LANE     = 1.38
 DB_LANE    = 1.79
-S_LANE     = 2.20
-SB_LANE    = 2.61
+D_LANE     = 2.20
+CKP_LANE   = 2.61
 SC_FF_LANE = 3.02
 
 # Metal1 lanes in the tub, (bottom, top)
 X_LANE     = (2.69, 2.85)
 PAIR_LANE  = (1.90, 2.06)
-S_DROP     = (1.56, 1.72)
+SB_LINE    = (1.26, 1.42)
+S_ENTRY    = (1.78, 1.94)
 VGND_BAR   = (0.86, 1.02)
 CLK_BAR    = (0.48, 0.64)
 
@@ -37,7 +37,19 @@ P_BOTTOM   = 2.10
 HV_P_ROOM  = (2.37, 3.01)
 RAISED_N_BOTTOM = 0.80
 HV_N_BOTTOM     = 0.77
-KEEPER_BAR      = 1.74
+
+# lowest and highest y of each device row, and the devices in it
+ROOMS = {
+    "lv NMOS":        ((N_BOTTOM, 1.44), ("MND", "MNA", "MNB", "MNQ")),
+    "raised lv NMOS": ((RAISED_N_BOTTOM, 1.44), ("MNI1", "MNI2")),
+    "lv PMOS":        ((P_BOTTOM, 3.30), ("MPD", "MPA", "MPI1", "MPI2", "MPR1", "MPR2", "MPQ")),
+    "hv PMOS":        (HV_P_ROOM, ("MP1", "MPC1", "MPC2")),
+    "hv NMOS":        ((HV_N_BOTTOM, 1.13), ("MNC1", "MNC2")),
+}
+KEEPER_BARS     = (1.33, 1.86)
+Q_PAD_Y         = 1.61
+D_BAR           = 1.38
+Q_PAD_ROOM      = 0.40
 GROUP_SPACE     = 0.40
 EDGE_SPACE      = 0.20
 
@@ -103,11 +115,23 @@ def span(device, x):
     return device["spans"][x]
 
 
+def check_rooms(schematic):
+    """Refuse a finger that does not fit its device row."""
+    for row, ((low, high), names) in ROOMS.items():
+        for name in names:
+            device = schematic.device(name)
+            width = round(device.um("w") / device.fingers, 3)
+            if low + width > high + 1e-9:
+                raise ValueError(f"{NAME}: {name} fingers of {width} um do not fit the {row} row "
+                                 f"from y = {low} to {high}")
+
+
 # ------------------------------------------------------------ the slice ---
 
 def build():
     schematic = cdl.subcircuit(SCHEMATIC, NAME)
     device = schematic.device
+    check_rooms(schematic)
     cell = Cell(NAME, SITES)
     cell.frame()
     size = kit.rule("Cnt.a")
@@ -128,17 +152,13 @@ def build():
     tap_x1 = snap(tap_x0 + size + 2 * kit.rule("Cnt.c"))
     pass_x0 = snap(max(tap_x1 + kit.rule("Act.b"), tap_x1 + kit.rule("pSD.c1") + kit.rule("pSD.d")))
 
-    # D sits on a Metal2 track, so the first Activ starts a little later
-    d_x = template.track_x(8)
-    pass_x0 = snap(max(pass_x0, d_x - kit.rule("Cnt.c") - size / 2 - 2 * gate_pitch(length)))
-    true_side = cell.mos("n", pass_x0, activ_y0, finger, length, 4, ["S", "X1", "D", "X1", "S"])
-    other_x0 = snap(true_side["activ"][2] + kit.rule("Act.b"))
-    false_side = cell.mos("n", other_x0, activ_y0, finger, length, 4, ["SB", "X2", "DB", "X2", "SB"])
-    hole_x1 = snap(false_side["activ"][2] + clearance)
+    # SB side first, so that S leaves on the pair lane and SB under it
+    false_side = cell.mos("n", pass_x0, activ_y0, finger, length, 4, ["SB", "X2", "DB", "X2", "SB"])
+    other_x0 = snap(false_side["activ"][2] + kit.rule("Act.b"))
+    true_side = cell.mos("n", other_x0, activ_y0, finger, length, 4, ["S", "X1", "D", "X1", "S"])
+    hole_x1 = snap(true_side["activ"][2] + clearance)
     nbulay_x1 = snap(hole_x1 + template.TUB_RING_WIDTH)
-    tub = cell.tub(tap_x0, false_side["activ"][2], nbulay_x0, nbulay_x1)
-    if abs(column(true_side, "D") - d_x) > 1e-6:
-        raise ValueError(f"{NAME}: D column at {column(true_side, 'D')} is off track 8")
+    tub = cell.tub(tap_x0, true_side["activ"][2], nbulay_x0, nbulay_x1)
 
     # body tap to VBN on track 3
     tap_x = snap((tap_x0 + tap_x1) / 2)
@@ -160,7 +180,7 @@ def build():
         cell.box("GatPoly", gx0, CLK_POLY[0], gx1, activ_y0)
     clk_x = template.track_x(template.CLK_TRACK)
     clk_y = snap(sum(CLK_POLY) / 2)
-    cell.box("GatPoly", clk_x, CLK_POLY[0], clk_gates[-1][1], CLK_POLY[1])
+    cell.box("GatPoly", clk_x, CLK_POLY[0], max(gate[1] for gate in clk_gates), CLK_POLY[1])
     cell.gate_pad(clk_x, clk_y)
 
     # CLK: Metal2 pin on track 5, Metal1 under track 7, then its lane
@@ -180,14 +200,14 @@ def build():
             cell.m1(x - HALF, span(side, x)[1] - 0.01, x + HALF, X_LANE[1])
         cell.m1(left - HALF, X_LANE[0], right + HALF, X_LANE[1])
 
-    # S and SB pairs under the bottom, S dropped one lane lower
+    # S and SB pairs under the bottom, SB dropped to its own line
     for side, net in ((true_side, "S"), (false_side, "SB")):
         left, right = column(side, net, 0), column(side, net, 1)
         for x in (left, right):
             cell.m1(x - HALF, PAIR_LANE[0], x + HALF, span(side, x)[0] + 0.01)
         cell.m1(left - HALF, PAIR_LANE[0], right + HALF, PAIR_LANE[1])
-    s_x = column(true_side, "S", 0)
-    cell.m1(s_x - HALF, S_DROP[0], s_x + HALF, PAIR_LANE[0])
+    sb_x = column(false_side, "SB", 0)
+    cell.m1(sb_x - HALF, SB_LINE[0], sb_x + HALF, PAIR_LANE[0])
 
     # keeper nodes labelled for the benches
     for side, net in ((true_side, "S"), (false_side, "SB")):
@@ -195,6 +215,7 @@ def build():
         cell.text("Metal1.text", net, snap((left + right) / 2), snap(sum(PAIR_LANE) / 2))
 
     # D and DB on Metal2 from their columns
+    d_x = column(true_side, "D")
     d_y = snap(sum(span(true_side, d_x)) / 2)
     cell.via("D", d_x, d_y, along="x", metal2="y")
     cell.landing(d_x, d_y)
@@ -215,36 +236,156 @@ def build():
              template.SUPPLY_PIN_SPAN[1])
     vgnd_y = snap(sum(VGND_BAR) / 2)
     cell.via("VGND", vgnd_x, vgnd_y, along="x", metal2="y")
-    vgnd_via_x = snap(d_x + 0.50)
+    vgnd_via_x = snap(db_x + 0.50)
     cell.m1(vgnd_x, VGND_BAR[0], vgnd_via_x, VGND_BAR[1])
     cell.via("VGND", vgnd_via_x, VGND_LANE, along="x")
 
     # ------------------------------------------------------- zone ---
 
-    # Between the tub and the first device S and SB rise to their lanes and
-    # CKP leaves its poly bar.  Only wiring may sit here (N+ and thin p+ keep
-    # their distance from the nBuLay).
-    sb_x = snap(column(false_side, "SB", 1) + 0.45)
-    cell.m1(column(false_side, "SB", 1), PAIR_LANE[0], sb_x + HALF, PAIR_LANE[1])
-    cell.m1(sb_x - HALF, PAIR_LANE[0], sb_x + HALF, SB_LANE)
-    cell.via("SB", sb_x, SB_LANE)
-    s_rise_x = snap(sb_x + 0.50)
-    cell.m1(s_x - HALF, S_DROP[0], s_rise_x + HALF, S_DROP[1])
-    cell.m1(s_rise_x - HALF, S_DROP[0], s_rise_x + HALF, S_LANE)
-    cell.via("S", s_rise_x, S_LANE)
-    ckp_x = snap(s_rise_x + 0.50)
+    # Between the tub and the first device only wiring may sit (N+ and thin
+    # p+ keep their distance from the nBuLay).  CKP leaves its poly bar for
+    # its lane.  S goes on in Metal1 and SB in Metal1 and poly, so the
+    # keeper nodes stay short and clear of the lanes.
+    s_right = column(true_side, "S", 1)
+    ckp_x = snap(s_right + 0.45)
     ckp_y = snap(sum(CKP_POLY) / 2)
-    cell.box("GatPoly", ckp_gates[0][0], CKP_POLY[0], ckp_x, CKP_POLY[1])
+    cell.box("GatPoly", min(gate[0] for gate in ckp_gates), CKP_POLY[0], ckp_x, CKP_POLY[1])
     cell.gate_pad(ckp_x, ckp_y)
+    cell.m1(ckp_x - HALF, CKP_LANE - 0.145, ckp_x + HALF, ckp_y)
+    cell.via("CKP", ckp_x, CKP_LANE)
+    s_jog_x = snap(ckp_x + 0.45)
+    cell.m1(s_right, PAIR_LANE[0], s_jog_x + HALF, PAIR_LANE[1])
+    cell.m1(s_jog_x - HALF, S_ENTRY[0], s_jog_x + HALF, PAIR_LANE[1])
+    sb_contact_x = snap(s_jog_x + 0.45)
+    cell.m1(sb_x - HALF, SB_LINE[0], sb_contact_x + HALF, SB_LINE[1])
 
     n_start = nbulay_x1 + kit.rule("NBL.e")
     p_start = nbulay_x1 + template.THIN_PPLUS_NBULAY_CLEARANCE
+
+    # ------------------------------------------------- P1-2 restore ---
+
+    # SB, S gate, VDD, SB gate, S: the S gate meets S on its way to the
+    # keeper, the SB gate joins the keeper's SB bar.
+    mpr = device("MPR1")
+    if (device("MPR2").um("w"), device("MPR2").um("l")) != (mpr.um("w"), mpr.um("l")):
+        raise ValueError(f"{NAME}: MPR2 must equal MPR1")
+    restore = cell.mos("p", snap(p_start), P_BOTTOM, mpr.um("w"), mpr.um("l"), 2, ["SB", "VDD", "S"])
+    (rs_gate, rsb_gate) = restore["gates"]
+    r_sb, r_vdd, r_s = (x for x, _ in restore["columns"])
+    # SB column to the SB bar through a poly jumper under the S line
+    jumper_x = snap(restore["activ"][0] - kit.rule("Cnt.e") - size / 2)
+    cell.m1(jumper_x - HALF, span(restore, r_sb)[0], r_sb + HALF, span(restore, r_sb)[1])
+    jumper_y = snap(sum(span(restore, r_sb)) / 2)
+    cell.gate_pad(jumper_x, jumper_y, area=False)
+    cell.box("GatPoly", jumper_x - 0.08, KEEPER_BARS[0], jumper_x + 0.08, jumper_y)
+    cell.m1(r_vdd - HALF, span(restore, r_vdd)[1] - 0.01, r_vdd + HALF, template.VDD_RAIL[0] + 0.01)
+    cell.m1(r_s - HALF, S_ENTRY[0], r_s + HALF, span(restore, r_s)[0] + 0.01)
+    # the pad sits low on the S line to keep clear of the column ends above
+    s_level = snap(S_ENTRY[1] - size / 2 - kit.rule("M1.c1"))
+    rs_x = snap(sum(rs_gate) / 2)
+    cell.box("GatPoly", rs_gate[0], s_level, rs_gate[1], restore["activ"][1])
+    cell.gate_pad(rs_x, s_level, area=False)
+    restore_right = restore["activ"][2]
+
+    # -------------------------------------------------------- keeper ---
+
+    # Two inverters on one hv PMOS Activ (VDD, S, VDD, SB, VDD) and two hv
+    # NMOS Activs under their outputs.  Each inverter's gates meet on one
+    # poly bar: SB gates low with their pad on the right, S gates high with
+    # their pad on the left, so the cross-coupling needs no second metal.
+    mpc, mnc = device("MPC1"), device("MNC1")
+    for name, model in (("MPC2", mpc), ("MNC2", mnc)):
+        if (device(name).um("w"), device(name).um("l"), device(name).fingers) != \
+                (model.um("w"), model.um("l"), model.fingers):
+            raise ValueError(f"{NAME}: {name} must equal the other side of the keeper")
+    if mpc.fingers != 2 or mnc.fingers != 1:
+        raise ValueError(f"{NAME}: the keeper is drawn for two PMOS fingers and one NMOS finger a side")
+    p_width = round(mpc.um("w") / mpc.fingers, 3)
+    n_pitch = gate_pitch(mnc.um("l"))
+    n_overhang = kit.rule("Cnt.c") + size / 2
+    oxide_reach = kit.rule("TGO.b") + kit.rule("TGO.a")
+    k_x0 = snap(max(restore_right + oxide_reach + n_pitch - gate_pitch(mpc.um("l")),
+                    n_start + n_pitch - gate_pitch(mpc.um("l")), restore_right + oxide_reach))
+    keep_p = cell.mos("p", k_x0, HV_P_ROOM[0], p_width, mpc.um("l"), 4, ["VDD", "S", "VDD", "SB", "VDD"],
+                      thick=True)
+    s_col, sb_col = column(keep_p, "S"), column(keep_p, "SB")
+    n_a = cell.mos("n", snap(s_col - n_overhang - n_pitch), HV_N_BOTTOM, mnc.um("w"), mnc.um("l"), 1,
+                   ["VSS", "S"], thick=True)
+    n_b = cell.mos("n", snap(sb_col - n_overhang), HV_N_BOTTOM, mnc.um("w"), mnc.um("l"), 1,
+                   ["SB", "VSS"], thick=True)
+    if n_a["activ"][0] < n_start - 1e-6:
+        raise ValueError(f"{NAME}: keeper NMOS at x = {n_a['activ'][0]} is within NBL.e of the nBuLay")
+    p_x1 = keep_p["activ"][2]
+    oxide = (min(k_x0, n_a["activ"][0]) - kit.rule("TGO.a"), HV_N_BOTTOM - kit.rule("TGO.c"),
+             max(p_x1, n_b["activ"][2]) + kit.rule("TGO.a"), HV_P_ROOM[0] + p_width + kit.rule("TGO.c"))
+    cell.box("ThickGateOx", *oxide)
+
+    # outputs: S and SB straight from the NMOS drains to the PMOS middle columns
+    for device_n, cx in ((n_a, s_col), (n_b, sb_col)):
+        cell.m1(cx - HALF, span(device_n, cx)[1] - 0.01, cx + HALF, span(keep_p, cx)[0] + 0.01)
+
+    # gate bars: SB drives the first inverter, S the second
+    sb_gates = keep_p["gates"][:2] + n_a["gates"] + [rsb_gate]
+    s_gates = keep_p["gates"][2:] + n_b["gates"]
+    low, high = KEEPER_BARS
+    sb_pad = snap(s_col + 2 * HALF + kit.rule("M1.b"))
+    s_pad = snap(sb_col - 2 * HALF - kit.rule("M1.b"))
+    cell.box("GatPoly", sb_contact_x - 0.15, low - 0.15, sb_pad + 0.15, low + 0.15)
+    cell.gate_pad(sb_contact_x, low, area=False)
+    cell.box("GatPoly", s_pad - 0.15, high - 0.15, max(g[1] for g in s_gates), high + 0.15)
+    for gx0, gx1 in keep_p["gates"][:2]:
+        cell.box("GatPoly", gx0, low, gx1, HV_P_ROOM[0])
+    for gx0, gx1 in keep_p["gates"][2:]:
+        cell.box("GatPoly", gx0, high, gx1, HV_P_ROOM[0])
+    for gx0, gx1 in n_a["gates"]:
+        cell.box("GatPoly", gx0, n_a["activ"][3], gx1, low)
+    cell.box("GatPoly", rsb_gate[0], low, rsb_gate[1], restore["activ"][1])
+    for gx0, gx1 in n_b["gates"]:
+        cell.box("GatPoly", gx0, n_b["activ"][3], gx1, high)
+    cell.gate_pad(sb_pad, low, area=False)
+    cell.gate_pad(s_pad, high, area=False)
+    cell.m1(sb_pad - HALF, low - 0.08, sb_col + HALF, low + 0.08)
+    cell.m1(s_jog_x - HALF, S_ENTRY[0], s_pad + HALF, S_ENTRY[1])
+    if abs(sum(S_ENTRY) / 2 - high) > 1e-6:
+        raise ValueError(f"{NAME}: S must enter the keeper on the level of its pad")
+
+
+    # rails
+    for device_n in (n_a, n_b):
+        cx = column(device_n, "VSS")
+        cell.m1(cx - HALF, template.VSS_RAIL[1] - 0.01, cx + HALF, span(device_n, cx)[1])
+    for cx, net in keep_p["columns"]:
+        if net == "VDD":
+            cell.m1(cx - HALF, span(keep_p, cx)[1] - 0.01, cx + HALF, template.VDD_RAIL[0] + 0.01)
+    keeper_right = oxide[2]
+
+    # ------------------------------------------------------ Q driver ---
+
+    mpq, mnq = device("MPQ"), device("MNQ")
+    q_x0 = snap(keeper_right + kit.rule("TGO.b") + Q_PAD_ROOM)
+    q_n = cell.mos("n", q_x0, N_BOTTOM, mnq.um("w"), mnq.um("l"), 1, ["VGND", "Q"])
+    q_p = cell.mos("p", q_x0, P_BOTTOM, mpq.um("w"), mpq.um("l"), 1, ["VDD", "Q"])
+    q_gate = q_n["gates"][0]
+    cell.box("GatPoly", q_gate[0], q_n["activ"][3], q_gate[1], q_p["activ"][1])
+
+    # gate pad left of the Activ on the SB line from the keeper
+    q_pad_x = snap(q_x0 + kit.rule("Cnt.c") - kit.rule("M1.b") - 0.15)
+    cell.box("GatPoly", q_pad_x - 0.15, Q_PAD_Y - 0.10, q_gate[1], Q_PAD_Y + 0.10)
+    cell.gate_pad(q_pad_x, Q_PAD_Y, area=False)
+    cell.m1(sb_col, SB_LINE[0], q_pad_x + HALF, SB_LINE[1])
+    cell.m1(q_pad_x - HALF, SB_LINE[0], q_pad_x + HALF, Q_PAD_Y)
+    source = column(q_n, "VGND")
+    cell.via("VGND", source, VGND_LANE)
+    cell.m1(source - HALF, span(q_p, source)[1] - 0.01, source + HALF, template.VDD_RAIL[0] + 0.01)
+    q_col = column(q_n, "Q")
+    cell.pin("Metal1", "Q", q_col - HALF, span(q_n, q_col)[0], q_col + HALF, span(q_p, q_col)[1])
+    q_right = q_n["activ"][2]
 
     # ------------------------------------------------ I3, always on ---
 
     mp1_device, mpa_device = device("MP1"), device("MPA")
     mna_device, mnb_device = device("MNA"), device("MNB")
-    x = snap(max(p_start, n_start))
+    x = snap(q_right + kit.rule("TGO.b") + kit.rule("TGO.a"))
     mp1 = cell.mos("p", x, HV_P_ROOM[0], mp1_device.um("w"), mp1_device.um("l"), 1, ["CKP", "N5"], thick=True)
     tgo_right = mp1["activ"][2] + kit.rule("TGO.a")
     mpa_x0 = snap(tgo_right + kit.rule("TGO.b"))
@@ -258,8 +399,8 @@ def build():
     # CKP: zone, MP1 drain, MNA and MNB drain
     ckp_left = column(mp1, "CKP")
     ckp_low = 1.40
-    cell.m1(ckp_x - HALF, 2.42, ckp_x + HALF, ckp_y)
-    cell.m1(ckp_x - HALF, 2.42, ckp_left + HALF, 2.58)
+    cell.via("CKP", ckp_left, CKP_LANE)
+    cell.lane("CKP", CKP_LANE, ckp_x, ckp_left)
     cell.m1(ckp_left - HALF, ckp_low, ckp_left + HALF, span(mp1, ckp_left)[1])
     ckp_mid = column(mn, "CKP")
     cell.m1(ckp_left - HALF, ckp_low, ckp_mid + HALF, ckp_low + 0.16)
@@ -362,122 +503,29 @@ def build():
     cell.via("DB", db_col, DB_LANE)
     cell.lane("DB", DB_LANE, db_x, db_col)
 
-    # D: both gates on one bar, pad over the left source column
+    # D: both gates on one bar, pad past the right end on the D lane
     left, right = column(d_n, "VGND", 0), column(d_n, "VGND", 1)
-    cell.box("GatPoly", left, D_LANE - 0.15, d_n["gates"][1][1], D_LANE + 0.15)
-    cell.gate_pad(left, D_LANE)
-    cell.via("D", left, D_LANE, along="x")
-    cell.lane("D", D_LANE, d_x, left)
+    d_pad_x = snap(d_n["activ"][2] - kit.rule("Cnt.c") + kit.rule("M1.b") + 0.15)
+    cell.box("GatPoly", d_n["gates"][0][0], D_BAR - 0.10, d_pad_x + 0.15, D_BAR + 0.10)
+    cell.box("GatPoly", d_pad_x - 0.15, D_BAR - 0.10, d_pad_x + 0.15, D_LANE)
+    cell.gate_pad(d_pad_x, D_LANE)
+    cell.via("D", d_pad_x, D_LANE, along="x")
+    cell.lane("D", D_LANE, d_x, d_pad_x)
 
-    # sources: the left one from below the D pad, the right one on the lane
-    low = snap(span(d_n, left)[0] + 0.145)
-    cell.via("VGND", left, low, metal2="y")
-    cell.m1(left - 0.145, 0.45, left + 0.145, low + 0.145)
-    cell.drop("VGND", left, low, VGND_LANE)
-    cell.via("VGND", right, VGND_LANE)
+    # sources
     for cx in (left, right):
+        cell.via("VGND", cx, VGND_LANE)
         cell.m1(cx - HALF, span(d_p, cx)[1] - 0.01, cx + HALF, template.VDD_RAIL[0] + 0.01)
-    g1_right = d_n["activ"][2]
-
-    # -------------------------------------------------------- keeper ---
-
-    # MPC1 (S side) and MPC2 (SB side) on two Activs, MNC1 and MNC2 on one
-    # under them sharing VSS.  Each side's gates meet on one poly bar.
-    mpc, mnc = device("MPC1"), device("MNC1")
-    for name, model in (("MPC2", mpc), ("MNC2", mnc)):
-        if (device(name).um("w"), device(name).um("l"), device(name).fingers) != \
-                (model.um("w"), model.um("l"), model.fingers):
-            raise ValueError(f"{NAME}: {name} must equal the other side of the keeper")
-    k_x0 = snap(g1_right + kit.rule("TGO.a") + kit.rule("TGO.b"))
-    p_width = mpc.um("w") / mpc.fingers
-    left_p = cell.mos("p", k_x0, HV_P_ROOM[0], p_width, mpc.um("l"), mpc.fingers, ["S", "VDD", "S"], thick=True)
-    right_x0 = snap(left_p["activ"][2] + kit.rule("Act.b"))
-    right_p = cell.mos("p", right_x0, HV_P_ROOM[0], p_width, mpc.um("l"), mpc.fingers, ["SB", "VDD", "SB"],
-                       thick=True)
-    p_x1 = right_p["activ"][2]
-    n_length = activ_length(2, mnc.um("l"))
-    n_x0 = snap((k_x0 + p_x1 - n_length) / 2)
-    keep_n = cell.mos("n", n_x0, HV_N_BOTTOM, mnc.um("w"), mnc.um("l"), 2, ["S", "VSS", "SB"], thick=True)
-    oxide = (k_x0 - kit.rule("TGO.a"), HV_N_BOTTOM - kit.rule("TGO.c"),
-             p_x1 + kit.rule("TGO.a"), HV_P_ROOM[0] + p_width + kit.rule("TGO.c"))
-    cell.box("ThickGateOx", *oxide)
-
-    # gate bars: SB on the left, S on the right
-    (sb_gate, s_gate) = keep_n["gates"]
-    bar_y = KEEPER_BAR
-    cell.box("GatPoly", left_p["gates"][0][0], bar_y - 0.10, sb_gate[1], bar_y + 0.10)
-    cell.box("GatPoly", s_gate[0], bar_y - 0.10, right_p["gates"][1][1], bar_y + 0.10)
-    for gx0, gx1 in left_p["gates"] + right_p["gates"]:
-        cell.box("GatPoly", gx0, bar_y, gx1, HV_P_ROOM[0])
-    for gx0, gx1 in keep_n["gates"]:
-        cell.box("GatPoly", gx0, keep_n["activ"][3], gx1, bar_y)
-
-    # S: P1 drains and MNC1 drain on the S lane, S gates by a pad under MPC2
-    s_cols = [x for x, net in left_p["columns"] if net == "S"]
-    for cx in s_cols:
-        cell.m1(cx - HALF, S_LANE - 0.145, cx + HALF, span(left_p, cx)[0] + 0.01)
-        cell.via("S", cx, S_LANE)
-    n_s = column(keep_n, "S")
-    cell.m1(n_s - HALF, span(keep_n, n_s)[1] - 0.01, n_s + HALF, S_LANE)
-    cell.via("S", n_s, S_LANE, along="x")
-    s_pad = snap((column(right_p, "VDD") + column(right_p, "SB", 1)) / 2)
-    cell.gate_pad(s_pad, bar_y)
-    cell.via("S", s_pad, bar_y, metal2="y")
-    cell.drop("S", s_pad, bar_y, S_LANE)
-
-    # SB: P2 drains on the SB lane, MNC2 drain up to P2 and across to the SB gates
-    sb_cols = [x for x, net in right_p["columns"] if net == "SB"]
-    for cx in sb_cols:
-        cell.via("SB", cx, SB_LANE)
-    cell.landing(sb_cols[1], SB_LANE)
-    n_sb = column(keep_n, "SB")
-    jog = (1.95, 2.11)
-    cell.m1(n_sb - HALF, span(keep_n, n_sb)[1] - 0.01, n_sb + HALF, jog[1])
-    cell.m1(sb_cols[0] - HALF, jog[0], n_sb + HALF, jog[1])
-    cell.m1(sb_cols[0] - HALF, jog[0], sb_cols[0] + HALF, span(right_p, sb_cols[0])[0] + 0.01)
-    sb_pad = snap(s_cols[1] - 0.16)
-    cell.gate_pad(sb_pad, bar_y, area=False)
-    cross = (1.25, 1.41)
-    cell.m1(sb_pad - HALF, cross[0], n_sb + HALF, cross[1])
-    cell.m1(sb_pad - HALF, cross[0], sb_pad + HALF, bar_y)
-
-    # rails
-    cell.m1(column(keep_n, "VSS") - HALF, template.VSS_RAIL[1] - 0.01, column(keep_n, "VSS") + HALF,
-            span(keep_n, column(keep_n, "VSS"))[1])
-    for side in (left_p, right_p):
-        cx = column(side, "VDD")
-        cell.m1(cx - HALF, span(side, cx)[1] - 0.01, cx + HALF, template.VDD_RAIL[0] + 0.01)
-    keeper_right = oxide[2]
-
-    # ------------------------------------------------------ Q driver ---
-
-    mpq, mnq = device("MPQ"), device("MNQ")
-    q_x0 = snap(keeper_right + kit.rule("TGO.b"))
-    q_n = cell.mos("n", q_x0, N_BOTTOM, mnq.um("w"), mnq.um("l"), 1, ["VGND", "Q"])
-    q_p = cell.mos("p", q_x0, P_BOTTOM, mpq.um("w"), mpq.um("l"), 1, ["VDD", "Q"])
-    q_gate = q_n["gates"][0]
-    cell.box("GatPoly", q_gate[0], q_n["activ"][3], q_gate[1], q_p["activ"][1])
-    source = column(q_n, "VGND")
-    q_pad_y = 1.70
-    cell.box("GatPoly", source, q_pad_y - 0.15, q_gate[1], q_pad_y + 0.15)
-    cell.gate_pad(source, q_pad_y)
-    cell.via("SB", source, q_pad_y, metal2="y")
-    cell.drop("SB", source, q_pad_y, SB_LANE)
-    cell.via("VGND", source, VGND_LANE)
-    cell.m1(source - HALF, span(q_p, source)[1] - 0.01, source + HALF, template.VDD_RAIL[0] + 0.01)
-    q_col = column(q_n, "Q")
-    cell.pin("Metal1", "Q", q_col - HALF, span(q_n, q_col)[0], q_col + HALF, span(q_p, q_col)[1])
+    g1_right = d_pad_x + 0.15
 
     # lanes to their last stops
-    cell.lane("S", S_LANE, s_rise_x, s_pad)
-    cell.lane("SB", SB_LANE, sb_x, source)
-    cell.lane("VGND", VGND_LANE, vgnd_via_x, source)
+    cell.lane("VGND", VGND_LANE, vgnd_via_x, right)
 
     # pSD over every PMOS right of the tub
-    cell.box("pSD", mp1["activ"][0] - kit.rule("pSD.i1"), template.PMOS_PSD[0],
+    cell.box("pSD", restore["activ"][0] - kit.rule("pSD.c"), template.PMOS_PSD[0],
              cell.width + template.PSD_SIDE_OVERHANG, template.PMOS_PSD[1])
 
-    right_edge = max(q_n["activ"][2], q_p["activ"][2]) + EDGE_SPACE
+    right_edge = g1_right + EDGE_SPACE
     if right_edge > cell.width + 1e-6:
         raise ValueError(f"{NAME}: devices reach x = {right_edge} um, past the {cell.width} um frame")
     cell.check_thin_pplus()

@@ -21,13 +21,14 @@ The library's cells are listed below with their state in this release.
 |-----------|-----------------------------------------------|-------|
 | AON_NOR   | always-on two-input NOR, hv pull-up on B      | drawn, DRC and LVS clean, bench |
 | FOOT_SLP  | bimodal footer, hv NMOS from VGND to VSS      | drawn, DRC and LVS clean, bench |
-| CPFF_X1   | retention flip-flop                           | not built |
+| CPFF_X1   | retention flip-flop, pass gates in a tub      | drawn, DRC and LVS clean, benches |
 | CPFF_X2   | retention flip-flop, two-stage Q driver       | not built |
 | CPLT_X1   | retention latch                               | not built |
 | FOOT_TRI  | tri-modal footer (sleep, drowsy)              | not built |
 | BUF, TIE, TAP, FILL_1 to FILL_8 | column slices           | not built |
 | COL16     | 16-bit column                                 | not built |
 
+`doc/cpff_x1.rst` describes CPFF_X1, its layout and its bench results.
 Everything that is not built or not met yet is listed in `signoff/pending`,
 one row with its reason each.
 
@@ -67,13 +68,18 @@ locked copy that signoff compares on every run.
 | cestor/  | the Python package: template, kit access, drawing, LEF writer, ngspice runs, abutment arrays and the acceptance checks |
 | bench/   | ngspice benches |
 | signoff/ | sign-off configuration and the pending list |
-| tests/   | pytest tests, with their inputs in tests/cases and tests/fixtures |
+| tests/   | pytest tests, with their inputs in tests/cases and tests/fixtures, and fault patches in tests/faults |
 | doc/     | reports and the design review |
 
 After a layout change, `make lef-update` renews the committed LEF, which
 signoff compares with the rebuilt one. `make acceptance` repeats the
 isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
 `make accept-controls` shows that each of its steps can fail.
+`make acceptance` ends with `make tub-arrays`, which places every drawn tub
+slice (the list `TUB_DRAWN`) against the kit cells at every site offset and
+against itself across both rails, runs the kit DRC on these arrays, and
+extracts the slice under rows of sg13g2_inv_1 with Magic. The results are
+written to `build/arrays/CELL`.
 
 ## 5 Placement rule
 
