@@ -181,7 +181,13 @@ tub-arrays: $(TUB_DRAWN:%=build/gds/%.gds) $(TUB_DRAWN:%=cdl/%.cdl)
 
 # ------------------------------------------------------------------ tests ---
 
-test: setup
+# The VGND hand check reads the netlists that signoff extracts.
+TEST_NETLISTS := build/extracted/CPFF_X1.spice build/extracted/FOOT_SLP.spice
+
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	signoff extract signoff/cestor.toml $*
+
+test: setup $(TEST_NETLISTS)
 	$(PY) -m pytest -q
 
 clean:

@@ -514,7 +514,18 @@ the same height and passes the kit's DRC across VDD at every offset (island
 ``kit_dfrbpq_1``), so the rule of section 9.1 keeps such cells from facing a
 tub across VDD although the DRC allows them.
 
-9.4 Run time
+9.4 Tub slices
+--------------
+
+``make tub-arrays`` builds the same clean arrays and inverter rows from each
+drawn tub slice (``python -m cestor.tub_arrays``), runs the kit's DRC on the
+arrays and extracts the rows with Magic. For CPFF_X1 (52 sites) every island
+(``kit_fill_2``, ``kit_inv_1``, ``kit_dfrbpq_1``, ``self``) had no marker,
+and each of the three rows came back with 26 sg13_lv_pmos, the 18 inverters'
+and the slice's 8, and no pnp. The kit DRC of the CPFF_X1 arrays took 93 s
+in the checkout.
+
+9.5 Run time
 ------------
 
 The acceptance stage of ``.ci/run`` (``make acceptance accept-controls``) took
