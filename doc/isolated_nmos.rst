@@ -522,14 +522,14 @@ drawn tub slice (``python -m cestor.tub_arrays``), runs the kit's DRC on the
 arrays and extracts the rows with Magic. For CPFF_X1 (52 sites) every island
 (``kit_fill_2``, ``kit_inv_1``, ``kit_dfrbpq_1``, ``self``) had no marker,
 and each of the three rows came back with 26 sg13_lv_pmos, the 18 inverters'
-and the slice's 8, and no pnp. The kit DRC of the CPFF_X1 arrays took 93 s
-in the checkout.
+and the slice's 8, and no pnp.
 
 9.5 Run time
 ------------
 
 The acceptance stage of ``.ci/run`` (``make acceptance accept-controls``) took
-3.1 minutes on a fresh clone with the run held to two cores
-(``taskset -c 0,1 bash .ci/run``, commit "Review of the T2 landing"). Its kit
-DRC runs took 25 s for the slice, 55 s for ``arrays``, 38 s for ``controls``
-and 24 s for ``ring_narrow``, and each Magic extraction took under one second.
+4.5 minutes on a fresh clone with the run held to two cores
+(``taskset -c 0,1 bash .ci/run``, commit "Tests extract the netlists they
+read"). Its kit DRC runs took 26 s for the slice, 52 s for ``arrays``, 33 s
+for ``controls`` and 90 s for the CPFF_X1 arrays of ``make tub-arrays``, and
+each Magic extraction took about one second.
