@@ -325,7 +325,6 @@ def build():
         cell.m1(cx - HALF, span(device_n, cx)[1] - 0.01, cx + HALF, span(keep_p, cx)[0] + 0.01)
 
     # gate bars: SB drives the first inverter, S the second
-    sb_gates = keep_p["gates"][:2] + n_a["gates"] + [rsb_gate]
     s_gates = keep_p["gates"][2:] + n_b["gates"]
     low, high = KEEPER_BARS
     sb_pad = snap(s_col + 2 * HALF + kit.rule("M1.b"))
@@ -348,7 +347,6 @@ def build():
     cell.m1(s_jog_x - HALF, S_ENTRY[0], s_pad + HALF, S_ENTRY[1])
     if abs(sum(S_ENTRY) / 2 - high) > 1e-6:
         raise ValueError(f"{NAME}: S must enter the keeper on the level of its pad")
-
 
     # rails
     for device_n in (n_a, n_b):
@@ -385,6 +383,8 @@ def build():
 
     mp1_device, mpa_device = device("MP1"), device("MPA")
     mna_device, mnb_device = device("MNA"), device("MNB")
+    if (mna_device.um("w"), mna_device.um("l")) != (mnb_device.um("w"), mnb_device.um("l")):
+        raise ValueError(f"{NAME}: MNA and MNB share one Activ and must be equal")
     x = snap(q_right + kit.rule("TGO.b") + kit.rule("TGO.a"))
     mp1 = cell.mos("p", x, HV_P_ROOM[0], mp1_device.um("w"), mp1_device.um("l"), 1, ["CKP", "N5"], thick=True)
     tgo_right = mp1["activ"][2] + kit.rule("TGO.a")

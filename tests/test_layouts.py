@@ -48,6 +48,7 @@ def test_cpff_x1_builds_with_its_pins_and_labels(layout_source):
     ("MN1", "w", "1.28u", "do not fill the iso Activ"),
     ("MN3", "w", "1.2u", "must equal MN1"),
     ("MNC2", "w", "0.32u", "must equal the other side"),
+    ("MNB", "w", "0.64u", "MNA and MNB share one Activ"),
     ("MND", "w", "1.9u", "do not fit the lv NMOS row"),
     ("MNI1", "w", "0.66u", "do not fit the raised lv NMOS row"),
     ("MPC1", "w", "1.3u", "do not fit the hv PMOS row"),
