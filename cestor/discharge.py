@@ -12,39 +12,14 @@ holds no charge against the rest of the circuit. Nothing else is read. The
 junction, overlap and channel capacitance of the devices is added by the
 models at simulation time and is therefore not part of the figure.
 """
-from pathlib import Path
-
 from cestor.cdl import CdlError, number
+from cestor.devices import NetlistError, cards
 
 NET = "VGND"
 TIME_CONSTANTS = 5
 
 
-class NetlistError(ValueError):
-    pass
-
-
-# ------------------------------------------------------------------ cards ---
-
-def cards(path):
-    """(line number, words) of every card, with continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"no netlist at {path}")
-    joined = []
-    for index, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+"):
-            if not joined:
-                raise NetlistError(f"{path}:{index}: continuation line without a card")
-            rest = [words[0][1:]] if len(words[0]) > 1 else []
-            joined[-1][1].extend(rest + words[1:])
-            continue
-        joined.append((index, words))
-    return joined
-
+# ------------------------------------------------------------- capacitors ---
 
 def capacitors(path):
     """(name, node, node, farad) of every capacitor card in a netlist."""

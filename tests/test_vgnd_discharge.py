@@ -119,7 +119,7 @@ def test_instances_add_up():
 
 
 def test_missing_netlist_raises(tmp_path):
-    with pytest.raises(discharge.NetlistError, match="no netlist"):
+    with pytest.raises(discharge.NetlistError, match="netlist .* is missing"):
         discharge.net_capacitance(tmp_path / "CPFF_X1.spice")
 
 
