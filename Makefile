@@ -11,7 +11,7 @@ PYTHON_BASE  ?= python3
 VENV         := build/venv
 PY           := $(VENV)/bin/python
 
-CELLS        := AON_NOR FOOT_SLP CPFF_X1
+CELLS        := AON_NOR FOOT_SLP CPFF_X1 CPFF_X2 CPLT_X1
 TUB_CELLS    := CPFF_X1 CPFF_X2 CPLT_X1
 GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef)
@@ -150,7 +150,7 @@ accept-controls: build/gds/ISO_ACCEPT.gds
 # Each drawn tub slice meets the kit cells at every offset and itself across
 # both rails, as ISO_ACCEPT does in its arrays. make tub-arrays
 # TUB_DRAWN=ISO_ACCEPT runs the same steps on the acceptance slice.
-TUB_DRAWN    := CPFF_X1
+TUB_DRAWN    := CPFF_X1 CPFF_X2 CPLT_X1
 TUB_ARRAYS   := build/arrays
 
 # The kit DRC runs one at a time, because the extra-rule deck has crashed with
@@ -176,6 +176,42 @@ tub-arrays: $(TUB_DRAWN:%=build/gds/%.gds) $(TUB_DRAWN:%=cdl/%.cdl)
 	    echo "$$cell: Magic extraction of $$name took $$SECONDS s"; \
 	    $(PY) -m cestor.devices $$folder/extract/$$name/$${name^^}.spice --pmos $$(cat $$folder/magic/$$name.pmos) || status=1; \
 	  done; \
+	done; \
+	exit $$status
+
+# ---------------------------------------------------------- CLK low sweep ---
+
+# Each corner runs in its own ngspice process and folder, with a header of
+# models, temperature, supply and the extracted cell in the style of signoff.
+CLK_LOW         := build/study/clk_low
+CLK_LOW_CORNERS := "ss 1.08 125 ss wcs" "tt 1.20 25 tt typ"
+
+.PHONY: clk-low
+
+clk-low: build/extracted/CPFF_X1.spice bench/clk_low_sweep.sp
+	@mkdir -p $(CLK_LOW)
+	status=0; \
+	for corner in $(CLK_LOW_CORNERS); do \
+	  set -- $$corner; \
+	  folder=$(CLK_LOW)/$$1; \
+	  rm -rf $$folder; mkdir -p $$folder; \
+	  cp $(KIT_TECH)/ngspice/.spiceinit $$folder/; \
+	  { echo "* $$1, $$2 V, $$3 C"; \
+	    for lib in MOSlv:mos_$$4 MOShv:mos_$$4 RES:res_$$5 CAP:cap_$$5 HBT:hbt_$$5 DIO:dio_$$4; do \
+	      echo ".lib $(KIT_TECH)/ngspice/models/corner$${lib%%:*}.lib $${lib#*:}"; \
+	    done; \
+	    echo ".temp $$3"; \
+	    echo ".param vdd=$$2"; \
+	    echo ".include $(CURDIR)/build/extracted/CPFF_X1.spice"; \
+	  } > $$folder/header.sp; \
+	  ( echo "corner $$1, commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	    cd $$folder && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/bench/clk_low_sweep.sp 2>&1 \
+	  ) > $(CLK_LOW)/$$1.log; \
+	  grep -E '^(corner|clk_low|min_low_ns|rearm_ns|setup_errors) ' $(CLK_LOW)/$$1.log; \
+	  awk '$$1 == "min_low_ns" && $$3 ~ /^[-+0-9.eE]+$$/ { low = $$3 + 0 } \
+	    $$1 == "setup_errors" && $$3 ~ /^[-+0-9.eE]+$$/ { setup = $$3 + 0; seen = 1 } \
+	    END { exit !(seen && setup == 0 && low > 0) }' $(CLK_LOW)/$$1.log || \
+	    { echo "$$1: no passing low time or a failed setup write, see $(CLK_LOW)/$$1.log" >&2; status=1; }; \
 	done; \
 	exit $$status
 

@@ -30,7 +30,8 @@ VGND_TRACK            = 1
 VBN_TRACK             = 3
 CLK_TRACK             = 5
 SC_FF_TRACK           = 7
-TRACK_OWNERS          = {VGND_TRACK: "VGND", VBN_TRACK: "VBN", CLK_TRACK: "CLK", SC_FF_TRACK: "SC_FF"}
+TRACK_OWNERS          = {VGND_TRACK: ("VGND",), VBN_TRACK: ("VBN",), CLK_TRACK: ("CLK", "GATE"),
+                         SC_FF_TRACK: ("SC_FF",)}
 SUPPLY_PIN_SPAN       = (0.50, 3.28)
 METAL2_EDGE_CLEARANCE = 0.30
 
@@ -78,9 +79,9 @@ def sites(width):
 def check_metal2(x0, y0, x1, y1, net):
     """Refuse Metal2 that takes another net's reserved track or comes near a rail edge."""
     keep_out = TRACK_PITCH / 2
-    for track, owner in TRACK_OWNERS.items():
+    for track, owners in TRACK_OWNERS.items():
         centre = track_x(track)
-        if x0 < centre + keep_out - 1e-6 and x1 > centre - keep_out + 1e-6 and net != owner:
-            raise ValueError(f"Metal2 of {net} from x = {x0} to {x1} um takes track {track} of {owner}")
+        if x0 < centre + keep_out - 1e-6 and x1 > centre - keep_out + 1e-6 and net not in owners:
+            raise ValueError(f"Metal2 of {net} from x = {x0} to {x1} um takes track {track} of {' or '.join(owners)}")
     if y0 < METAL2_EDGE_CLEARANCE - 1e-6 or y1 > ROW_HEIGHT - METAL2_EDGE_CLEARANCE + 1e-6:
         raise ValueError(f"Metal2 of {net} from y = {y0} to {y1} um is within {METAL2_EDGE_CLEARANCE} um of the cell edge")

@@ -85,16 +85,21 @@ and stands in ``signoff/pending``.
        driver slows the restore past 1 ns.
      - medium
      - Two fingers per pass gate, a two-stage CPFF_X2 driver, and
-       bench/write.sp for every variant.
-     - ``signoff run``, bench/write.sp on the extracted CPFF_X1: the high
-       node reaches 90% of VDD in 0.222 ns (tt) and 0.339 ns (ss), with
-       P1-2 (C1, C2). CPFF_X2 and CPLT_X1: not yet run.
+       bench/write.sp for every variant. CPFF_X2 has a single-stage driver
+       of two fingers instead (C7, C9).
+     - ``signoff run``, bench/write.sp on the extracted cells: the high
+       node reaches 90% of VDD in 0.222 ns (tt) and 0.339 ns (ss) in
+       CPFF_X1, with P1-2 (C1, C2), 0.269 and 0.423 ns in CPFF_X2, and
+       0.577 and 0.933 ns from the GATE edge in CPLT_X1 (C8).
    * - O5
      - CKP re-arms through the hv MP1 in about 0.8 ns at ss, so a short CLK
        low phase loses the next write.
      - medium
      - min_pulse_width on CLK (low) and GATE (high), MP1 sized for 100 MHz.
-     - CLK low-time sweep and the arcs check: not yet run.
+     - ``make clk-low`` (``doc/clk_low_sweep.rst``): CKP re-arms in
+       2.41 ns at ss and 1.48 ns at tt, about three times the plan's
+       figure, and every write passes from a low phase of 2.1 ns (ss) and
+       1.3 ns (tt). The arcs check: not yet run (no Liberty).
    * - L2
      - Without the wake wait only Q read before VGND settles shows the
        fault, and the plan never said when Q is read.
@@ -244,8 +249,8 @@ The cases are listed below.
      - Each tub slice goes through the same arrays when it is drawn.
      - ``make tub-arrays``: CPFF_X1 against sg13g2_fill_2, sg13g2_inv_1 and
        sg13g2_dfrbpq_1 at every offset and against itself gives no marker,
-       and Magic finds no pnp under rows of sg13g2_inv_1. CPFF_X2 and
-       CPLT_X1: not yet run (``plan:check:tub_cell_arrays``).
+       and Magic finds no pnp under rows of sg13g2_inv_1. The same holds
+       for CPFF_X2 and CPLT_X1.
    * - A5
      - Signoff's routed check compares the block's own instances with their
        drawing, so a stale tub slice inside COL16 would go unseen.
@@ -363,7 +368,10 @@ otherwise.
      - bench/write.sp uses the accumulator's 100 MHz clock, after whose
        4.9 ns low phase CKP is at 1.09 V. The min_pulse_width comes from
        the sweep.
-     - CLK low-time sweep: not yet run (``plan:study:clk_low_sweep``).
+     - ``make clk-low``: write limit 2.1 ns (ss) and 1.3 ns (tt), so a
+       min_pulse_width (low) of 2.7 and 1.7 ns, carried by the Liberty
+       (``cestor:liberty:run``). The 5 ns low phase of the 100 MHz clock is
+       1.85 times the ss value.
    * - C4
      - Five footer time constants with C from the extracted netlists fall
        10 to 12 times short of the simulated wake discharge, because the
@@ -387,3 +395,76 @@ otherwise.
      - low
      - None yet, the goal stays open.
      - ``cestor:goals:CPFF_X1.area_um2`` in ``signoff/pending``.
+
+6 CPFF_X2 and CPLT_X1
+=====================
+
+Drawing CPFF_X2 and CPLT_X1 raised the cases below, and a fresh review of
+the change to CPFF_X2's driver added C9 to C11. The figures are from
+``signoff sim`` on the extracted cells unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C7
+     - The plan's two-stage Q driver of CPFF_X2, whose first stage equals
+       CPFF_X1's, gives Q the wrong sense on SB. With the first stage on S
+       the rise of Q follows the rise of S, the slow side of a write (S at
+       VDD/2 142 ps after the edge, SB 86 ps, tt), and the clock-to-Q was
+       1.106 (tt) and 1.111 (ss) times that of sg13g2_dfrbpq_1, 1.066 (ss)
+       at best with a 2.4/0.8 um second stage and 1.03 with 0.6 um P1-2.
+     - high
+     - One inverter on SB with two fingers (2.24/1.88 um). SB carries twice
+       CPFF_X1's load, which the restoring P1-2 now absorb.
+     - write_clk_q_cpff_x2 and write_restore_cpff_x2 rows: 0.919 (tt) and
+       0.922 (ss), 0.269 and 0.423 ns.
+   * - C8
+     - In the latch CKP must rise after GATE rises, through the hv MP1.
+       With one 0.64 um finger the high keeper node reached 90% of VDD
+       2.07 ns after the GATE edge at ss, 1.37 ns with two fingers and
+       1.00 ns with four.
+     - high
+     - MP1 of the latch with five fingers (3.2 um) on one hv Activ, SC_FF's
+       contact beside it. It is off in sleep, in series with MPA.
+     - write_restore_cplt_x1 row: 0.577 ns (tt) and 0.933 ns (ss). Its
+       sleep leakage: bench/standby.sp, not yet run
+       (``plan:study:standby_parts``).
+   * - C9
+     - With SB's load doubled, CPFF_X2 loses writes with a slow CLK edge
+       and a light load. With mismatch at tt, a 200 ps CLK slew and no
+       load on Q, 7 of 20 samples failed, against none for CPFF_X1 and a
+       two-stage driver. Without mismatch CPFF_X2 fails from 225 ps (tt)
+       and 325 ps (ss), CPFF_X1 about 50 to 100 ps later.
+     - high
+     - A project row with a 150 ps CLK slew, 2 fF on Q and 20 mismatch
+       samples. The Liberty limits the CLK transition of each register.
+     - Row ``write_errors_slow_clock``: 0 errors in 20 samples at tt. The
+       transition limit: ``plan:liberty:clk_max_transition``.
+   * - C10
+     - Q's faster rise couples back onto SB. At ss with a 300 ps CLK slew
+       and no load the restore takes 2.28 ns and Q glitches from 1.0 to
+       0.21 V before it settles. With the bench's 97 ps slew SB never
+       comes back past VDD/2 for loads of 0 to 200 fF.
+     - medium
+     - The CLK transition limit of C9.
+     - Review runs only (no row beyond that of C9).
+   * - C11
+     - Against sg13g2_dfrbpq_2 at 60 to 200 fF the single-stage driver is
+       1.22 to 1.40 times slower (ss), the two-stage 1.04 to 1.15. A
+       stronger drive is the point of an X2 cell.
+     - low
+     - None in this release. The Liberty gives the real tables, and a
+       larger load point in the write bench is a candidate.
+     - Review runs only.
+   * - C12
+     - GATE of the latch needs a Metal2 pin where the template reserves
+       track 5 for CLK.
+     - low
+     - The template lets CLK or GATE take track 5, and no other net.
+     - ``tests/test_template.py``.

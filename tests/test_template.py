@@ -84,9 +84,13 @@ def test_metal2_off_reserved_tracks_and_edges():
     template.check_metal2(x - 0.10, 0.30, x + 0.10, template.ROW_HEIGHT - 0.30, "SC")
     vgnd = template.track_x(template.VGND_TRACK)
     template.check_metal2(vgnd - 0.10, 0.50, vgnd + 0.10, 3.28, "VGND")
-    with pytest.raises(ValueError, match="track 5 of CLK"):
-        clk = template.track_x(template.CLK_TRACK)
+    clk = template.track_x(template.CLK_TRACK)
+    with pytest.raises(ValueError, match="track 5 of CLK or GATE"):
         template.check_metal2(clk - 0.10, 0.50, clk + 0.10, 3.0, "SC")
+    template.check_metal2(clk - 0.10, 0.50, clk + 0.10, 3.0, "GATE")
+    with pytest.raises(ValueError, match="track 7 of SC_FF"):
+        sc_ff = template.track_x(template.SC_FF_TRACK)
+        template.check_metal2(sc_ff - 0.10, 0.50, sc_ff + 0.10, 3.0, "GATE")
     with pytest.raises(ValueError, match="track 3 of VBN"):
         template.check_metal2(x - 0.10, 0.50, template.track_x(template.VBN_TRACK) - 0.235, 3.0, "SC")
     template.check_metal2(x - 0.10, 0.50, template.track_x(template.VBN_TRACK) - 0.245, 3.0, "SC")
