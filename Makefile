@@ -11,7 +11,7 @@ PYTHON_BASE  ?= python3
 VENV         := build/venv
 PY           := $(VENV)/bin/python
 
-CELLS        := AON_NOR FOOT_SLP CPFF_X1 CPFF_X2 CPLT_X1
+CELLS        := AON_NOR FOOT_SLP FOOT_TRI CPFF_X1 CPFF_X2 CPLT_X1
 TUB_CELLS    := CPFF_X1 CPFF_X2 CPLT_X1
 GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef)

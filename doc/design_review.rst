@@ -115,7 +115,10 @@ and stands in ``signoff/pending``.
      - high
      - Window 0.05 to 0.4 VDD and a gap of at least 0.3 VDD to the sleep
        level.
-     - bench/retention_tri.sp: not yet run.
+     - ``signoff run``, bench/retention_tri.sp on the extracted cells:
+       vgnd_drowsy_ratio 0.169 (tt) and 0.131 (ss), vgnd_mode_gap_ratio
+       0.720 and 0.778. Under the fault sleep_drowsy_swapped the sleep
+       level is under 0.001 VDD and the gap -0.18 and -0.14, both caught.
    * - L4
      - Under a layout fault only labelled nets can be probed, so probes on S
        and SB void the run.
@@ -189,7 +192,10 @@ into the part's row here and into ``signoff/pending``.
        edge until Q settles) and ``retention_tri_vgnd_active`` and
        ``retention_tri_vgnd_restore`` at the same limits. The column
        variant loads all 16 Q outputs with 10 fF.
-     - bench/retention.sp and bench/retention_tri.sp: not yet run.
+     - ``signoff run``: retention_vgnd_bounce 0.031 (tt) and 0.043 (ss),
+       retention_tri_vgnd_active 0.010 and 0.017, retention_tri_vgnd_restore
+       under 0.001. The column variant: not yet run
+       (``plan:bench:column_retention``).
 
 3 Acceptance study
 ==================

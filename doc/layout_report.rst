@@ -59,6 +59,15 @@ The table below names each cell drawn without lclayout and the reason.
        source places the tub at the left edge under the pin tracks, then
        I3, I1 and I2, the data inverter, the keeper and the Q driver, and
        routes the long nets on Metal2 lanes across the cell.
+   * - CPFF_X2, CPLT_X1
+     - As CPFF_X1, from the same source (``cestor/register.py``), which
+       draws every register of the family from its schematic.
+   * - FOOT_TRI
+     - The NWell-free hv switch sits beside a control part with the
+       template's NWell, and the two parts share one thick oxide and gate
+       rows that lclayout has no notion of. An NWell strip runs along the
+       whole top edge, where the kit's cells reach from the row above, so
+       that a row above meets no inner NWell edge at any offset (NW.b).
 
 3 lclayout trial on AON_NOR
 ===========================

@@ -22,13 +22,15 @@ The library's cells are listed below with their state in this release.
 | AON_NOR   | always-on two-input NOR, hv pull-up on B      | drawn, DRC and LVS clean, bench |
 | FOOT_SLP  | bimodal footer, hv NMOS from VGND to VSS      | drawn, DRC and LVS clean, bench |
 | CPFF_X1   | retention flip-flop, pass gates in a tub      | drawn, DRC and LVS clean, benches |
-| CPFF_X2   | retention flip-flop, two-stage Q driver       | not built |
-| CPLT_X1   | retention latch                               | not built |
-| FOOT_TRI  | tri-modal footer (sleep, drowsy)              | not built |
+| CPFF_X2   | retention flip-flop, Q driver of two fingers  | drawn, DRC and LVS clean, bench |
+| CPLT_X1   | retention latch, open while GATE is high      | drawn, DRC and LVS clean, bench |
+| FOOT_TRI  | tri-modal footer (sleep, drowsy)              | drawn, DRC and LVS clean, bench |
 | BUF, TIE, TAP, FILL_1 to FILL_8 | column slices           | not built |
 | COL16     | 16-bit column                                 | not built |
 
-`doc/cpff_x1.rst` describes CPFF_X1, its layout and its bench results.
+`doc/cpff_x1.rst` describes CPFF_X1, its layout and its bench results, and
+`doc/registers.rst` does the same for CPFF_X2 and CPLT_X1. `doc/clk_low_sweep.rst`
+gives the shortest CLK low phase of CPFF_X1 (`make clk-low`).
 Everything that is not built or not met yet is listed in `signoff/pending`,
 one row with its reason each.
 
@@ -79,7 +81,8 @@ isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
 slice (the list `TUB_DRAWN`) against the kit cells at every site offset and
 against itself across both rails, runs the kit DRC on these arrays, and
 extracts the slice under rows of sg13g2_inv_1 with Magic. The results are
-written to `build/arrays/CELL`.
+written to `build/arrays/CELL`. `make clk-low` runs the CLK low-time sweep of
+CPFF_X1 at ss and tt into `build/study/clk_low`.
 
 ## 5 Placement rule
 
