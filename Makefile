@@ -74,9 +74,9 @@ DRC           = rm -rf $(3)/$(2); $(RUN_DRC) --path=$(1)/$(2).gds --topcell=$$(e
 EXTRACT       = CESTOR_GDS=$(1)/$(2).gds CESTOR_TOP=$$(echo $(2) | tr a-z A-Z) CESTOR_OUT=$(3)/$(2) \
                 $(MAGIC) < /dev/null > $(3)/$(2).log 2>&1
 
-.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-magic accept-controls tub-arrays
+.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-magic accept-controls tub-arrays footer-arrays
 
-acceptance: accept-models accept-drc accept-lvs accept-signoff accept-magic tub-arrays
+acceptance: accept-models accept-drc accept-lvs accept-signoff accept-magic tub-arrays footer-arrays
 
 build/gds/ISO_ACCEPT.gds: layout/ISO_ACCEPT.py cestor/*.py build/gds/FOOT_SLP.gds | setup
 	@mkdir -p $(@D) $(ACCEPT)
@@ -178,6 +178,32 @@ tub-arrays: $(TUB_DRAWN:%=build/gds/%.gds) $(TUB_DRAWN:%=cdl/%.cdl)
 	  done; \
 	done; \
 	exit $$status
+
+# ---------------------------------------------------------- footer arrays ---
+
+# Each footer slice meets the kit cells, itself and the other footer at every
+# site offset, across both rails and beside. The control island holds
+# FOOT_SLP without its NWell strip, built from a patched copy of its source,
+# and must fail NW.b.
+FOOTER_ARRAYS := build/footer_arrays
+FOOTER_COPY   := $(FOOTER_ARRAYS)/control
+FOOTER_FAULT  := tests/faults/foot_slp_no_strip.patch
+
+footer-arrays: build/gds/FOOT_SLP.gds build/gds/FOOT_TRI.gds $(FOOTER_FAULT)
+	rm -rf $(FOOTER_ARRAYS)
+	mkdir -p $(FOOTER_COPY)/layout $(FOOTER_COPY)/cdl $(FOOTER_ARRAYS)/drc
+	cp layout/FOOT_SLP.py $(FOOTER_COPY)/layout/
+	cp cdl/FOOT_SLP.cdl $(FOOTER_COPY)/cdl/
+	patch -s -p1 -d $(FOOTER_COPY) < $(FOOTER_FAULT)
+	$(PY) $(FOOTER_COPY)/layout/FOOT_SLP.py $(FOOTER_COPY)/FOOT_SLP.gds
+	$(PY) -m cestor.footer_arrays layout $(FOOTER_ARRAYS) build/gds/FOOT_SLP.gds build/gds/FOOT_TRI.gds \
+	  --control $(FOOTER_COPY)/FOOT_SLP.gds
+	SECONDS=0; \
+	$(call DRC,$(FOOTER_ARRAYS),arrays,$(FOOTER_ARRAYS)/drc) || true; \
+	echo "footer arrays: kit DRC took $$SECONDS s"; \
+	grep -q 'Total DRC Run time' $(FOOTER_ARRAYS)/drc/arrays.out || { echo "footer arrays: kit DRC did not finish" >&2; exit 1; }
+	$(PY) -m cestor.footer_arrays judge $(FOOTER_ARRAYS)/drc/arrays/arrays_ARRAYS_full.lyrdb \
+	  $(FOOTER_ARRAYS)/arrays.islands.json
 
 # ---------------------------------------------------------- CLK low sweep ---
 

@@ -37,6 +37,22 @@ def kit_cells():
     return layout
 
 
+def read_slice(path, name):
+    """The layout of a built slice and its named cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise ArrayError(f"slice layout {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ArrayError(f"slice layout {path} cannot be read: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise ArrayError(f"{path} has no cell {name}")
+    return layout, cell
+
+
 def width_of(cell):
     boundary = cell.layout().find_layer(*kit.layer("prBoundary.boundary"))
     if boundary is None or cell.dbbox_per_layer(boundary).empty():

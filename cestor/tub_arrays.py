@@ -15,17 +15,7 @@ PMOS = "sg13_lv_pmos"
 
 def read_slice(path, name):
     """The layout of a slice and its named cell, refused unless the cell holds nBuLay."""
-    path = Path(path)
-    if not path.is_file():
-        raise ArrayError(f"slice layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ArrayError(f"slice layout {path} cannot be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise ArrayError(f"{path} has no cell {name}")
+    layout, cell = arrays.read_slice(path, name)
     layer = layout.find_layer(*kit.layer("nBuLay"))
     if layer is None or db.Region(cell.begin_shapes_rec(layer)).is_empty():
         raise ArrayError(f"{name} in {path} has no nBuLay, so it is not a tub slice")

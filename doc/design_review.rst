@@ -474,3 +474,73 @@ the change to CPFF_X2's driver added C9 to C11. The figures are from
      - low
      - The template lets CLK or GATE take track 5, and no other net.
      - ``tests/test_template.py``.
+
+7 FOOT_TRI
+==========
+
+Drawing FOOT_TRI and its benches raised the cases below. The figures are
+from ``signoff run`` on the extracted cells unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - An operating point found in sleep from scratch puts the keepers of
+       the CPFF_X1 load at their metastable point. A DC sweep of the modes
+       in 0.05 V steps lost the keepers once and still gave a drowsy level
+       (0.333 VDD) inside the window.
+     - medium
+     - bench/foot_tri.sp sweeps from active through sleep to drowsy in
+       0.01 V steps and prints an ngspice error when a keeper flips, which
+       voids the run.
+     - foot_tri rows: sleep 0.876 (tt) and 0.906 (ss), drowsy 0.158 and
+       0.112. A transient on the extracted cells settles to the same
+       drowsy level within 0.5%.
+   * - T2
+     - The plan's footers have no NWell. Without NWell along its top edge
+       FOOT_TRI failed NW.b in signoff's abutment check, its inner NWell
+       edge 0.38 um from a kit cell's NWell reaching from the row above.
+     - high
+     - An NWell strip along the whole top edge (y = 3.39 to 4.17 um),
+       where the kit's cells reach from the row above. The fingers keep
+       NW.d1 from it.
+     - signoff abutment item of FOOT_TRI: no violation. ``make
+       footer-arrays``: no marker at any offset (T5).
+   * - T3
+     - MS1 of one finger took 7.95 ns to bring VGND under 0.1 VDD after
+       SLEEP falls (ss, schematic), near the 20 ns wait. Four fingers leak
+       about 40 pA in sleep at ss.
+     - medium
+     - MS1 of four fingers (2.56 um), 2.55 ns at ss.
+     - foot_tri_vgnd_restore row, under 0.001 VDD. The leakage:
+       bench/standby.sp, not yet run (``plan:study:standby_parts``).
+   * - T4
+     - The two patterns of bench/retention_tri.sp are mirror images, so
+       both segments give the same levels and the bench's least picks are
+       not exercised by the cells.
+     - low
+     - ``tests/test_retention_tri_bench.py`` replaces the footer by a
+       source at chosen levels, in both orders and just past each limit.
+     - That test.
+   * - T5
+     - FOOT_SLP had no NWell. Two FOOT_SLP rows offset by 37 sites across a
+       shared VDD rail, with kit fillers beside them, left the fillers'
+       NWell ends 0.48 um apart (NW.b). Signoff's abutment item passed it,
+       because it stacks a cell only on itself, aligned.
+     - high
+     - FOOT_SLP has the NWell strip of FOOT_TRI (y = 3.39 to 4.17 um) and
+       an n+ tap under its VDD rail that holds the strip at VDD. The
+       fingers keep NW.d1 from it.
+     - ``make footer-arrays``: both footers against each other, themselves,
+       sg13g2_fill_*, sg13g2_inv_1 and sg13g2_dfrbpq_1 at every site offset
+       across both rails and beside, in both orientations, give no marker.
+       The control island, FOOT_SLP under the fault patch
+       ``foot_slp_no_strip``, fails on NW.b at -37 and +37 sites. The
+       shortfall of signoff stands as ``plan:check:footer_abutment``, a
+       'tool:' row.

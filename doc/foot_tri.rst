@@ -85,9 +85,11 @@ above ended 0.38 um from the slice's (NW.b). The fingers keep NW.d1 from
 the strip.
 
 The slice passes the kit DRC and signoff's drc, lvs, pex, lef, original and
-abutment items. A scratch sweep of 2,640 islands put it against FOOT_SLP,
-itself, sg13g2_dfrbpq_1 and sg13g2_inv_1 at every site offset across both
-rails and in both orientations, and the kit DRC gave no marker.
+abutment items. ``make footer-arrays`` places it against FOOT_SLP, itself,
+the kit's fillers, sg13g2_inv_1 and sg13g2_dfrbpq_1 at every site offset
+across both rails and beside, in both orientations, and the kit DRC gives
+no marker. FOOT_SLP has the same NWell strip (``doc/design_review.rst``,
+section 7, T5).
 
 4 Results
 =========

@@ -49,8 +49,9 @@ The table below names each cell drawn without lclayout and the reason.
        PMOS also needs 0.62 um of NWell around it (NW.c1) and 0.4 um of pSD
        beyond its gate (pSD.i1), which the lv row template does not give.
    * - FOOT_SLP
-     - The footer has no NWell and one hv NMOS with 2 um fingers from
-       y = 0.77 to 2.77 um, a template of its own that lclayout's row
+     - The footer has one hv NMOS with 2 um fingers from y = 0.77 to
+       2.77 um and NWell only in a strip along its top edge (y = 3.39 to
+       4.17 um) over an n+ tap, a template of its own that lclayout's row
        model (an NMOS and a PMOS row under an NWell) cannot express.
    * - CPFF_X1
      - The pass gates sit in the isolated p-well of the tub, whose NWell

@@ -25,7 +25,17 @@ def build():
     if finger_width > span[1] - span[0] + 1e-9:
         raise ValueError(f"{NAME}: fingers of {finger_width} um do not fit between y = {span[0]} and {span[1]}")
     cell = Slice(NAME, SITES)
-    cell.frame(nwell=False, ntap=False)
+    cell.frame(nwell=False, ntap=True)
+
+    # NWell along the top edge, where the kit's cells overhang from the row
+    # above. Without it two footers offset across VDD can leave the
+    # neighbours' NWell ends 0.48 um apart (NW.b). The tap under the rail
+    # holds it at VDD, as the kit's cells hold theirs.
+    side    = template.NWELL_SIDE_OVERHANG
+    well_y0 = round(template.ROW_HEIGHT - template.NWELL_OVERHANG, 3)
+    if span[0] + finger_width + kit.rule("NW.d1") > well_y0 + 1e-9:
+        raise ValueError(f"{NAME}: fingers of {finger_width} um come within NW.d1 of the NWell at y = {well_y0}")
+    cell.box("NWell", -side, well_y0, cell.width + side, template.ROW_HEIGHT + template.NWELL_OVERHANG)
 
     # switch fingers, centred
     size   = kit.rule("Cnt.a")

@@ -81,7 +81,10 @@ isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
 slice (the list `TUB_DRAWN`) against the kit cells at every site offset and
 against itself across both rails, runs the kit DRC on these arrays, and
 extracts the slice under rows of sg13g2_inv_1 with Magic. The results are
-written to `build/arrays/CELL`. `make clk-low` runs the CLK low-time sweep of
+written to `build/arrays/CELL`. It then runs `make footer-arrays`, which
+does the same for the footer slices against each other, themselves and the
+kit cells, and keeps FOOT_SLP without its NWell strip as a control that must
+fail NW.b. `make clk-low` runs the CLK low-time sweep of
 CPFF_X1 at ss and tt into `build/study/clk_low`.
 
 ## 5 Placement rule
