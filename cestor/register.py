@@ -460,7 +460,7 @@ def build(register):
     cell.m1(ckp_left - HALF, ckp_low, ckp_mid + HALF, ckp_low + 0.16)
     cell.m1(ckp_mid - HALF, span(mn, ckp_mid)[1] - 0.01, ckp_mid + HALF, ckp_low + 0.16)
 
-    # N5 over the top, above the CKP column where MP1 has two fingers
+    # N5 over the top, above the CKP columns where MP1 has several fingers
     n5_left, n5_right = column(mp1, "N5"), column(mpa, "N5")
     top = span(mp1, n5_left)[1]
     if split > 1:
