@@ -19,8 +19,11 @@ max_transition of 150 ps.
 A transient starts from the DC operating point with the keeper nodes S and
 SB set by .ic, and every input has stood at its level since the start.
 Every constraint and pulse width is searched with a loose truncation
-error, confirmed with that of signoff's own runs, and raised by 5 ps. The
-figures are defined as follows.
+error, confirmed with that of signoff's own runs, and raised by 5 ps. Where
+the figure is the worse of two stored bits, the bit that was worse at the
+grid point before is searched first; the other is run once, with signoff's
+truncation error, at that result less the 5 ps, and searched only if it
+fails there. The figures are defined as follows.
 
 +----------------------+---------------------------------------------------------------+
 | Figure               | Definition in the characteriser                               |

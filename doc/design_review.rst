@@ -63,12 +63,13 @@ and stands in ``signoff/pending``.
      - medium
      - 5 by 5 delay and 3 by 3 constraint tables, 8-step searches in one
        ngspice process, stage minutes printed by CI.
-     - ``make liberty``: both corners of the four timed cells in 11.1 min
-       on two cores (13:02 UTC on 2026-12-20, the Liberty of commit
-       2898a74) and 12.6 min in CI at 3e92d4a, over the 10 minutes
-       planned (``plan:budget:characterisation``). 5 by 5 delay tables
-       with points added where they bend, 3 by 3 constraint tables. CI
-       prints the minutes of each stage.
+     - ``make liberty``: both corners of the four timed cells in 10.5 min
+       on two cores (the Liberty committed with the shorter searches, run in
+       the checkout at 15:47 UTC on 2026-12-20; 12.6 min in CI at 3e92d4a
+       before them), within the 12 minutes of its issue and over the
+       10 minutes planned (``plan:budget:characterisation``). 5 by 5 delay
+       tables with points added where they bend, 3 by 3 constraint tables.
+       CI prints the minutes of each stage.
    * - O1
      - Kit cells tie their VSS rail to the substrate, so a kit incrementer on
        VGND shorts VGND to VSS.

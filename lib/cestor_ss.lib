@@ -530,16 +530,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0409375, 0.73845, 1.55458", \
-            "0.013125, 0.677825, 1.46242", \
-            "-0.0146875, 0.631263, 1.38515" \
+            "0.0440625, 0.740056, 1.56072", \
+            "0.0115625, 0.679431, 1.45842", \
+            "-0.01625, 0.628181, 1.3905" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.500313, 0.945076, 1.89633", \
-            "0.411563, 0.914636, 1.85392", \
-            "0.313438, 0.879621, 1.82416" \
+            "0.501094, 0.947699, 1.89058", \
+            "0.412344, 0.911237, 1.86013", \
+            "0.314219, 0.882066, 1.81863" \
           );
         }
       }
@@ -548,16 +548,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.151875, 1.05297, 1.99883", \
-            "0.180313, 1.07113, 2.01632", \
-            "0.20875, 1.09621, 2.03392" \
+            "0.149531, 1.0493, 2.00537", \
+            "0.177969, 1.07397, 2.0229", \
+            "0.211094, 1.0924, 2.04054" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.1425, 0.936613, 1.77921", \
-            "0.170938, 0.929905, 1.72861", \
-            "0.194688, 0.929093, 1.712" \
+            "0.141719, 0.931069, 1.78016", \
+            "0.170156, 0.92443, 1.72953", \
+            "0.198594, 0.92943, 1.71291" \
           );
         }
       }
@@ -588,12 +588,12 @@ library (cestor_ss) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.144102, 0.197003, 0.258253" \
+            "0.141602, 0.200089, 0.256651" \
           );
         }
         fall_constraint (related_3_2) {
           values ( \
-            "3.06227, 2.99196, 2.96081" \
+            "3.07228, 3.00172, 2.95169" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.0134375, 0.128363, 0.0771125", \
-            "-0.0459375, 0.10055, 0.0493", \
-            "-0.0784375, 0.0727375, 0.0214875" \
+            "-0.011875, 0.125814, 0.0795141", \
+            "-0.044375, 0.0980016, 0.0470141", \
+            "-0.076875, 0.0701891, 0.0192016" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "2.66906, 3.09721, 3.75198", \
-            "2.59065, 3.00543, 3.66318", \
-            "2.5147, 2.93529, 3.5995" \
+            "2.67805, 3.08612, 3.74474", \
+            "2.58262, 2.99467, 3.65612", \
+            "2.52305, 2.94352, 3.59257" \
           );
         }
       }
@@ -641,16 +641,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0925, 0.0271875, 0.192425", \
-            "0.11625, 0.0415625, 0.202112", \
-            "0.144687, 0.0653125, 0.216487" \
+            "0.0909375, 0.0251281, 0.193534", \
+            "0.119375, 0.0441906, 0.203222", \
+            "0.143125, 0.0679406, 0.217597" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-2.00955, -2.44158, -3.08918", \
-            "-1.99199, -2.42132, -3.06487", \
-            "-1.97454, -2.40119, -3.04071" \
+            "-2.01665, -2.4365, -3.09602", \
+            "-1.98644, -2.41628, -3.07167", \
+            "-1.96902, -2.39617, -3.04747" \
           );
         }
       }
@@ -855,16 +855,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0409375, 0.743138, 1.57927", \
-            "0.013125, 0.691888, 1.50531", \
-            "-0.0146875, 0.650012, 1.44445" \
+            "0.0401563, 0.742356, 1.58073", \
+            "0.0123438, 0.691106, 1.50669", \
+            "-0.0154687, 0.644544, 1.44577" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.53625, 0.944996, 1.89626", \
-            "0.442813, 0.914558, 1.85385", \
-            "0.349375, 0.879546, 1.82409" \
+            "0.535469, 0.950231, 1.89313", \
+            "0.442031, 0.913658, 1.8508", \
+            "0.348594, 0.878686, 1.8211" \
           );
         }
       }
@@ -873,16 +873,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.165937, 1.06527, 2.01052", \
-            "0.194375, 1.08359, 2.02808", \
-            "0.222812, 1.10213, 2.04576" \
+            "0.165156, 1.06502, 2.01953", \
+            "0.193594, 1.08333, 2.03715", \
+            "0.226719, 1.10188, 2.05489" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.16125, 0.960294, 1.82535", \
-            "0.189688, 0.965294, 1.80753", \
-            "0.213438, 0.98236, 1.80123" \
+            "0.16125, 0.961494, 1.8271", \
+            "0.189688, 0.966494, 1.80926", \
+            "0.213438, 0.977534, 1.80295" \
           );
         }
       }
@@ -913,12 +913,12 @@ library (cestor_ss) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.165938, 0.2225, 0.28375" \
+            "0.164922, 0.221484, 0.282734" \
           );
         }
         fall_constraint (related_3_2) {
           values ( \
-            "3.17272, 3.13932, 3.10632" \
+            "3.17949, 3.12613, 3.0933" \
           );
         }
       }
@@ -948,16 +948,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.0134375, 0.123675, 0.072425", \
-            "-0.0459375, 0.0958625, 0.0446125", \
-            "-0.0784375, 0.06805, 0.0168" \
+            "-0.015, 0.125412, 0.0717016", \
+            "-0.0475, 0.0976, 0.0438891", \
+            "-0.08, 0.0697875, 0.0160766" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "2.79016, 3.19382, 3.84738", \
-            "2.7254, 3.11897, 3.78024", \
-            "2.66227, 3.06549, 3.73799" \
+            "2.78625, 3.18343, 3.84205", \
+            "2.72159, 3.12874, 3.77501", \
+            "2.65855, 3.05552, 3.73282" \
           );
         }
       }
@@ -966,16 +966,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.115937, 0.0365625, 0.211175", \
-            "0.144375, 0.055625, 0.22555", \
-            "0.168125, 0.079375, 0.244612" \
+            "0.114375, 0.0349484, 0.208802", \
+            "0.142813, 0.0586984, 0.227864", \
+            "0.17125, 0.0824484, 0.242239" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-2.09969, -2.50449, -3.17376", \
-            "-2.08156, -2.48384, -3.14893", \
-            "-2.06355, -2.47884, -3.12425" \
+            "-2.09456, -2.51442, -3.17394", \
+            "-2.07647, -2.4937, -3.1491", \
+            "-2.05849, -2.47312, -3.12442" \
           );
         }
       }
@@ -1176,16 +1176,16 @@ library (cestor_ss) {
         timing_type : setup_falling;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.19875, 0.61415, 0.859441", \
-            "0.227188, 0.647275, 0.891298", \
-            "0.260313, 0.671025, 0.918581" \
+            "0.200313, 0.617756, 0.862515", \
+            "0.22875, 0.646194, 0.894469", \
+            "0.261875, 0.669944, 0.92183" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.175313, 0.646963, 0.963229", \
-            "0.208438, 0.689463, 1.01037", \
-            "0.241563, 0.722588, 1.04694" \
+            "0.176875, 0.648788, 0.965228", \
+            "0.21, 0.691288, 1.01246", \
+            "0.238437, 0.724413, 1.04277" \
           );
         }
       }
@@ -1194,16 +1194,16 @@ library (cestor_ss) {
         timing_type : hold_falling;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.152812, -0.55735, -0.787587", \
-            "-0.185312, -0.58985, -0.826889", \
-            "-0.213125, -0.62235, -0.858066" \
+            "-0.155156, -0.558672, -0.787887", \
+            "-0.182969, -0.591172, -0.827206", \
+            "-0.215469, -0.623672, -0.858396" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-0.124687, -0.5761, -0.86734", \
-            "-0.1525, -0.613287, -0.911128", \
-            "-0.180312, -0.655162, -0.951684" \
+            "-0.123906, -0.576444, -0.868298", \
+            "-0.151719, -0.613631, -0.91214", \
+            "-0.179531, -0.655506, -0.952747" \
           );
         }
       }
@@ -1234,7 +1234,7 @@ library (cestor_ss) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.752094, 0.794698, 0.839433" \
+            "0.752617, 0.795248, 0.84001" \
           );
         }
       }

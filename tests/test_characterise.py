@@ -148,6 +148,24 @@ def test_bisection_that_never_crosses_fails(passes, words):
         measure.bisect(passes, 0.0, 1.0, steps=4, widen=2)
 
 
+def test_bracket_gives_the_last_fail_and_first_pass():
+    bottom, top = measure.bracket(lambda x: x >= 0.37, 0.0, 1.0, steps=8)
+    assert bottom < 0.37 <= top and top - bottom == pytest.approx(1 / 2 ** 8)
+
+
+def test_coarse_search_narrows_its_own_bracket():
+    seen = []
+
+    def passes(x):
+        seen.append(x)
+        return x >= 100e-12
+    found = measure.search(passes, None, measure.COARSE)
+    step = 2 * measure.FINE_SPAN / 2 ** measure.SEARCH_STEPS
+    # 5 coarse steps leave 125 ps, which 5 fine steps take below one step
+    assert len(seen) == measure.COARSE_STEPS + 5
+    assert 100e-12 <= found <= 100e-12 + step
+
+
 def test_bisection_empty_bracket_fails():
     with pytest.raises(measure.SearchError, match="empty"):
         measure.bisect(lambda x: True, 1.0, 1.0)
@@ -213,6 +231,67 @@ def test_constraint_takes_the_worse_case_in_both_orders(boundary):
     # the 10% point 1 ps nearer the boundary.
     worse = max(boundary.values()) + 50e-12 + measure.GUARD
     assert worse - 1.5e-12 <= found <= worse + 0.3e-9 / 2 ** measure.SEARCH_STEPS
+
+
+@pytest.mark.parametrize("boundaries", [(40e-12, 90e-12), (90e-12, 40e-12)])
+def test_worst_case_in_both_orders_searches_only_what_fails(boundaries):
+    searched, held = [], []
+
+    def search(number, guess):
+        searched.append(number)
+        return boundaries[number] + measure.GUARD
+
+    def holds(number, x):
+        held.append(number)
+        return x >= boundaries[number]
+    memory = {}
+    assert measure.worst_case(2, search, holds, None, memory) == max(boundaries) + measure.GUARD
+    # The worse state is searched; the lesser is run once at the result.
+    assert held == [1] and searched == ([0, 1] if boundaries[1] > boundaries[0] else [0])
+    assert memory["worst"] == boundaries.index(max(boundaries))
+
+
+def test_worst_case_starts_with_the_last_worst():
+    searched = []
+
+    def search(number, guess):
+        searched.append(number)
+        return (30e-12, 70e-12)[number] + measure.GUARD
+    memory = {"worst": 1}
+    assert measure.worst_case(2, search, lambda number, x: True, None, memory) == 70e-12 + measure.GUARD
+    assert searched == [1]
+
+
+def test_pulse_takes_the_worse_start_in_both_orders():
+    # each start must hold its own width; the worse one is the result
+    pulse = CPFF.pulses[0]
+    for least in ({0: 200e-12, 1: 350e-12}, {0: 350e-12, 1: 200e-12}):
+        session = PulseSession(least)
+        found = measure.pulse_value(session, CPFF, REFERENCE, pulse, 20e-12, VDD)
+        assert 350e-12 + measure.GUARD <= found <= 350e-12 + measure.GUARD + 2 * measure.FINE_SPAN / 2 ** measure.SEARCH_STEPS
+
+
+class PulseSession(FakeSession):
+    """Q is written 100 ps after the clock's first edge when the pulse is at least least[stored] wide."""
+
+    def __init__(self, least):
+        super().__init__(None)
+        self.least = least
+
+    def transient(self, waves, loads, stop, stored, options):
+        edges = crossings(waves["CLK"])
+        wide = len(edges) < 2 or edges[1] - edges[0] >= self.least[stored]
+        self.outcome = lambda moves, stored: ((edges[0] + 100e-12) if wide else None, 0.0)
+        return super().transient(waves, loads, stop, stored, options)
+
+
+def crossings(points, share=0.5):
+    """Every time a PWL wave passes half the supply."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - share * VDD) * (v1 - share * VDD) < 0:
+            found.append(t0 + (share * VDD - v0) / (v1 - v0) * (t1 - t0))
+    return found
 
 
 # ----------------------------------------------------------------- tables ---

@@ -45,15 +45,15 @@ module CPFF_X2 (
         // Each value is the entry at the middle of every index of its cestor_tt table, rounded to 1 ps.
         specparam CLK_Q_rise       = 0.245;
         specparam CLK_Q_fall       = 0.236;
-        specparam D_setup_rise     = 0.676;
-        specparam D_hold_rise      = 1.038;
-        specparam D_setup_fall     = 0.910;
-        specparam D_hold_fall      = 0.881;
-        specparam SC_FF_setup_rise = 0.021;
-        specparam SC_FF_hold_rise  = 0.117;
-        specparam SC_FF_setup_fall = 2.086;
+        specparam D_setup_rise     = 0.677;
+        specparam D_hold_rise      = 1.035;
+        specparam D_setup_fall     = 0.912;
+        specparam D_hold_fall      = 0.880;
+        specparam SC_FF_setup_rise = 0.022;
+        specparam SC_FF_hold_rise  = 0.118;
+        specparam SC_FF_setup_fall = 2.090;
         specparam SC_FF_hold_fall  = -1.725;
-        specparam CLK_high_width   = 0.160;
+        specparam CLK_high_width   = 0.161;
         specparam CLK_low_width    = 1.844;
 
         (posedge CLK => (Q +: D)) = (CLK_Q_rise, CLK_Q_fall);

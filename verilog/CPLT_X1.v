@@ -49,9 +49,9 @@ module CPLT_X1 (
         specparam SC_FF_Q_fall    = 0.803;
         specparam D_setup_rise    = 0.475;
         specparam D_hold_rise     = -0.436;
-        specparam D_setup_fall    = 0.541;
-        specparam D_hold_fall     = -0.488;
-        specparam GATE_high_width = 0.504;
+        specparam D_setup_fall    = 0.542;
+        specparam D_hold_fall     = -0.487;
+        specparam GATE_high_width = 0.503;
 
         (posedge GATE => (Q +: D)) = (GATE_Q_rise, GATE_Q_fall);
         if (GATE && !SC_FF) (D +=> Q) = (D_Q_rise, D_Q_fall);

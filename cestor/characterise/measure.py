@@ -178,6 +178,11 @@ def bisect(passes, low, high, steps=SEARCH_STEPS, widen=WIDEN_TRIES):
     """Least x at which passes(x) holds, to (high - low) / 2**steps, with
     passes failing below it. Ends that were not crossed are checked, and the
     bracket is widened a few times before the search gives up."""
+    return bracket(passes, low, high, steps, widen)[1]
+
+
+def bracket(passes, low, high, steps=SEARCH_STEPS, widen=WIDEN_TRIES):
+    """(last x that failed, first x that passed) after bisection, as bisect."""
     if not high > low:
         raise SearchError(f"bracket [{low:.4g}, {high:.4g}] is empty")
     for _ in range(widen + 1):
@@ -196,7 +201,7 @@ def bisect(passes, low, high, steps=SEARCH_STEPS, widen=WIDEN_TRIES):
         if not failed and passes(low):
             low, high = low - width, low
             continue
-        return top
+        return bottom, top
     raise SearchError(f"no pass and fail were found between {low - widen * (high - low):.4g} and {high:.4g} "
                       f"after widening {widen} times")
 
@@ -213,27 +218,31 @@ def constraint_events(arc, case, x, slew_related, slew_pin):
 
 def search(passes, guess, coarse, least=None, confirm=None):
     """A point with no guess is found in the coarse bracket, and one whose
-    guess is loose (centre, spread) in a bracket of that spread. Either is
-    then found again in a narrow bracket round that result, as a point with a
-    close guess is at once. The searches run with a loose truncation error,
-    so confirm, with signoff's own, moves the result up a step at a time
-    until it passes there too. A boundary can be a cliff a few ps wide (the
-    setup of a slow SC_FF edge at ss lost the bit between 118 and 124 ps),
-    where a start from .ic and one from a run of writes differ, so GUARD is
-    added. It is well under the 30% by which signoff looks for a disturbed
-    output short of the stated value."""
+    guess is loose (centre, spread) in a bracket of that spread; the bracket
+    that either leaves is then narrowed to the fine step. A point with a
+    close guess is found at once in a narrow bracket round it. The fine step
+    is a 2**SEARCH_STEPS part of that narrow bracket. The searches run with a
+    loose truncation error, so confirm, with signoff's own, moves the result
+    up a step at a time until it passes there too. A boundary can be a cliff
+    a few ps wide (the setup of a slow SC_FF edge at ss lost the bit between
+    118 and 124 ps), where a start from .ic and one from a run of writes
+    differ, so GUARD is added. It is well under the 30% by which signoff
+    looks for a disturbed output short of the stated value."""
     floor = (lambda value: value) if least is None else (lambda value: max(least, value))
     if guess is None:
-        centre = bisect(passes, *coarse, steps=COARSE_STEPS)
-    else:
+        low, high = bracket(passes, *coarse, steps=COARSE_STEPS)
+    elif guess[1] > FINE_SPAN:
         centre, spread = guess
-        if spread > FINE_SPAN:
-            centre = bisect(passes, floor(centre - spread), centre + spread, steps=COARSE_STEPS - 1)
-    span = max(FINE_SPAN, 0.2 * abs(centre))
-    found = bisect(passes, floor(centre - span), centre + span)
+        low, high = bracket(passes, floor(centre - spread), centre + spread, steps=COARSE_STEPS - 1)
+    else:
+        centre = guess[0]
+        span = max(FINE_SPAN, 0.2 * abs(centre))
+        low, high = floor(centre - span), centre + span
+    step = 2 * max(FINE_SPAN, 0.2 * abs(low + high) / 2) / 2 ** SEARCH_STEPS
+    steps = max(1, int(np.ceil(np.log2((high - low) / step - 1e-9))))
+    found = bisect(passes, low, high, steps=steps)
     if confirm is None:
         return found
-    step = 2 * span / 2 ** SEARCH_STEPS
     for _ in range(CONFIRM_STEPS):
         if confirm(found):
             return found + GUARD
@@ -241,35 +250,61 @@ def search(passes, guess, coarse, least=None, confirm=None):
     raise SearchError(f"the result fails with fine steps up to {found * 1e12:.4g} ps")
 
 
-def constraint_value(session, cell, reference, arc, cases, slew_related, slew_pin, vdd, guess=None, nominals=None):
-    """The constraint of one grid point, the worst over the cases. nominals
+def worst_case(count, searched, holds, guess, memory):
+    """The constraint over side states: the largest of their searched
+    results. The state that was worst at the last point is searched first;
+    each other state is then run once with signoff's options at that
+    result less GUARD, and searched only where it fails there, since a state
+    that holds there has its own boundary below it. searched(k, guess) is a
+    state's confirmed result and holds(k, x) its run with signoff's options."""
+    first = memory.get("worst", 0)
+    order = [first] + [number for number in range(count) if number != first]
+    found, chosen = searched(first, guess), first
+    for number in order[1:]:
+        if holds(number, found - GUARD):
+            continue
+        value = searched(number, (found, 0.0))
+        if value > found:
+            found, chosen = value, number
+    memory["worst"] = chosen
+    return found
+
+
+def constraint_value(session, cell, reference, arc, cases, slew_related, slew_pin, vdd, guess=None, memory=None):
+    """The constraint of one grid point, the worst over the cases. memory
     keeps the settled delays, which do not hang on the constrained pin's slew
-    where the delay runs from the clock edge."""
+    where the delay runs from the clock edge, and the worst case of the
+    point before."""
     output = cell.outputs[0]
-    nominals = {} if nominals is None else nominals
-    found = []
-    for number, case in enumerate(cases):
-        from_pin = case.switches and arc.kind == "setup" and cell.storage.get("kind") == "latch"
-        active = 1 if from_pin else 0
-        nominal = None
-        if case.switches:
-            key = (number, slew_related, slew_pin if from_pin else None)
-            if key not in nominals:
-                events = constraint_events(arc, case, FAR, slew_related, slew_pin)
-                passed, nominals[key] = judge(session, cell, reference, case, events, active, output, vdd)
-                if not passed or nominals[key] is None:
-                    raise CharacteriseError(f"{cell.name} {arc.pin} {arc.kind}: the output does not switch with "
-                                            f"{arc.pin} {FAR * 1e9:g} ns from {arc.related}")
-            nominal = nominals[key]
+    memory = {} if memory is None else memory
 
-        def passes(x, case=case, nominal=nominal, active=active, options=SEARCH):
-            events = constraint_events(arc, case, x, slew_related, slew_pin)
-            return judge(session, cell, reference, case, events, active, output, vdd, nominal, options)[0]
+    def nominal(number):
+        case = cases[number]
+        if not case.switches:
+            return None
+        from_pin = arc.kind == "setup" and cell.storage.get("kind") == "latch"
+        key = (number, slew_related, slew_pin if from_pin else None)
+        if key not in memory:
+            events = constraint_events(arc, case, FAR, slew_related, slew_pin)
+            passed, memory[key] = judge(session, cell, reference, case, events, active(number), output, vdd)
+            if not passed or memory[key] is None:
+                raise CharacteriseError(f"{cell.name} {arc.pin} {arc.kind}: the output does not switch with "
+                                        f"{arc.pin} {FAR * 1e9:g} ns from {arc.related}")
+        return memory[key]
 
-        # A later side state starts from the first one's result.
-        start = guess if guess is not None or not found else (found[0], 0.0)
-        found.append(search(passes, start, COARSE, confirm=lambda x, passes=passes: passes(x, options=FINE)))
-    return worst(found)
+    def active(number):
+        from_pin = cases[number].switches and arc.kind == "setup" and cell.storage.get("kind") == "latch"
+        return 1 if from_pin else 0
+
+    def passes(number, x, options=SEARCH):
+        events = constraint_events(arc, cases[number], x, slew_related, slew_pin)
+        return judge(session, cell, reference, cases[number], events, active(number), output, vdd, nominal(number), options)[0]
+
+    def searched(number, start):
+        nominal(number)
+        return search(lambda x: passes(number, x), start, COARSE, confirm=lambda x: passes(number, x, FINE))
+
+    return worst_case(len(cases), searched, lambda number, x: passes(number, x, FINE), guess, memory)
 
 
 def worst(values):
@@ -286,25 +321,33 @@ def pulse_events(pulse, start, width, slew):
     return [Event(pulse.pin, 0.0, pulse.high, slew), Event(pulse.pin, width, not pulse.high, slew)]
 
 
-def pulse_value(session, cell, reference, pulse, slew, vdd, guess=None):
+def pulse_value(session, cell, reference, pulse, slew, vdd, guess=None, memory=None):
     """Least pulse width at which the output still switches, the worst over the starts."""
     from cestor.characterise.cells import Case
     output = cell.outputs[0]
     active = 0 if pulse.high else 1
-    found = []
-    for start in pulse.starts:
-        case = Case(start, True)
-        passed, nominal = judge(session, cell, reference, case, pulse_events(pulse, start, FAR, slew), active, output, vdd)
-        if not passed:
-            raise CharacteriseError(f"{cell.name}: no write after a {FAR * 1e9:g} ns pulse of {pulse.pin}")
+    memory = {} if memory is None else memory
+    cases = [Case(start, True) for start in pulse.starts]
+    nominals = {}
 
-        def passes(width, case=case, nominal=nominal, start=start, options=SEARCH):
-            events = pulse_events(pulse, start, width, slew)
-            return judge(session, cell, reference, case, events, active, output, vdd, nominal, options)[0]
+    def nominal(number):
+        if number not in nominals:
+            events = pulse_events(pulse, cases[number].start, FAR, slew)
+            passed, nominals[number] = judge(session, cell, reference, cases[number], events, active, output, vdd)
+            if not passed:
+                raise CharacteriseError(f"{cell.name}: no write after a {FAR * 1e9:g} ns pulse of {pulse.pin}")
+        return nominals[number]
 
-        start_guess = guess if guess is not None or not found else (found[0], 0.0)
-        found.append(search(passes, start_guess, PULSES, least=PULSES[0] / 2, confirm=lambda width, passes=passes: passes(width, options=FINE)))
-    return worst(found)
+    def passes(number, width, options=SEARCH):
+        events = pulse_events(pulse, cases[number].start, width, slew)
+        return judge(session, cell, reference, cases[number], events, active, output, vdd, nominal(number), options)[0]
+
+    def searched(number, start):
+        nominal(number)
+        return search(lambda width: passes(number, width), start, PULSES, least=PULSES[0] / 2,
+                      confirm=lambda width: passes(number, width, FINE))
+
+    return worst_case(len(cases), searched, lambda number, width: passes(number, width, FINE), guess, memory)
 
 
 # ----------------------------------------------- capacitance, energy, leak ---

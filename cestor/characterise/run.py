@@ -91,13 +91,13 @@ def tasks(result):
         related, constrained = grid.constraint[arc.related, arc.pin]
         for edge in ("rise", "fall"):
             def work(session, arc=arc, edge=edge, related=related, constrained=constrained):
-                value = lambda slew_related, slew_pin, guess, nominals: measure.constraint_value(
-                    session, cell, reference, arc, getattr(arc, edge), slew_related * NS, slew_pin * NS, vdd, guess, nominals)
+                value = lambda slew_related, slew_pin, guess, memory: measure.constraint_value(
+                    session, cell, reference, arc, getattr(arc, edge), slew_related * NS, slew_pin * NS, vdd, guess, memory)
                 return tables.constraint_table(value, related, constrained)
             found.append((f"{arc.kind}-{arc.pin}-{edge}", work, ("constraints", (number, edge))))
     for number, arc in enumerate(cell.pulses):
         def work(session, arc=arc):
-            value = lambda slew, guess: measure.pulse_value(session, cell, reference, arc, slew * NS, vdd, guess)
+            value = lambda slew, guess, memory: measure.pulse_value(session, cell, reference, arc, slew * NS, vdd, guess, memory)
             return tables.pulse_table(value, grid.pulse[arc.pin]) * arc.margin
         found.append((f"pulse-{arc.pin}-{'high' if arc.high else 'low'}", work, ("pulses", number)))
 

@@ -111,13 +111,13 @@ def _bend(table, edge, i, j, axis):
 
 
 def constraint_table(value, related, constrained):
-    """value(related_ns, constrained_ns, guess, nominals) over the grid. The
+    """value(related_ns, constrained_ns, guess, memory) over the grid. The
     first row is searched along the constrained pin's slew, each point round
     its neighbour's result within the change of slew, because a slower edge
     moves the constraint by about that much. Later rows start from the row
     before, since the clock's slew moves it little."""
     grid = np.zeros((len(related), len(constrained)))
-    nominals = {}
+    memory = {}
     for i, slew_related in enumerate(related):
         for j, slew_pin in enumerate(constrained):
             if i > 0:
@@ -126,14 +126,15 @@ def constraint_table(value, related, constrained):
                 guess = (grid[i, j - 1], SPREAD_SECONDS + (slew_pin - constrained[j - 1]) * 1e-9)
             else:
                 guess = None
-            grid[i, j] = value(slew_related, slew_pin, guess, nominals)
+            grid[i, j] = value(slew_related, slew_pin, guess, memory)
     return grid
 
 
 def pulse_table(value, related):
-    found = []
+    """value(slew_ns, guess, memory) along the slews, each from the one before."""
+    found, memory = [], {}
     for slew in related:
-        found.append(value(slew, (found[-1], 0.0) if found else None))
+        found.append(value(slew, (found[-1], 0.0) if found else None, memory))
     return np.array(found)
 
 

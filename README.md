@@ -72,12 +72,16 @@ are three by three and pulse tables three long. A setup, hold or pulse width
 is the least value at which Q still switches within 10% of its settled delay,
 or holds within 10% of the swing, worst over the stored bit where either can
 be at stake. It is searched with a loose truncation error, confirmed with
-that of signoff's own runs and raised by 5 ps. The low pulse of CLK carries
-25% more, as the CLK low-time sweep sets it. The clock pins of the registers
-carry a max_transition of 150 ps, the slow-clock write row of the
-specification. On two cores `make liberty` took 11.1 minutes for both
-corners in the checkout and 12.6 minutes in CI, over the plan's ten
-minutes (a row in `signoff/pending`). CI prints the minutes of each stage.
+that of signoff's own runs and raised by 5 ps. Of two stored bits, the one
+that was worse at the grid point before is searched first, and the other is
+run once at that result and searched only if it fails there. The low pulse
+of CLK carries 25% more, as the CLK low-time sweep sets it. The clock pins
+of the registers carry a max_transition of 150 ps, the slow-clock write row
+of the specification. On two cores (`taskset -c 0,1`) `make liberty` took
+10.5 minutes for both corners in the checkout on 2026-12-20 (1,260 s of
+ngspice in 5,781 runs), within the 12 minutes of its issue and over the
+plan's ten minutes for extraction and characterisation (a row in
+`signoff/pending`). CI prints the minutes of each stage.
 `make lib-update` copies the Liberty into `lib/` and writes the Verilog
 models with their specify blocks from it (`cestor/verilog.py`). signoff
 compares both with the ones just built.
