@@ -24,7 +24,8 @@ LIBS_BUILT   := $(CORNERS:%=build/lib/cestor_%.lib)
 NETLISTS     := $(LIB_CELLS:%=build/extracted/%.spice)
 VERILOG      := $(LIB_CELLS:%=build/verilog/%.v)
 
-.PHONY: all setup layout views lef-update liberty lib-update lib-check verilog-update signoff test acceptance clean
+.PHONY: all setup layout views lef-update liberty lib-update lib-check verilog-update tub-params \
+        tub-params-update signoff standby standby-update test acceptance clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -66,6 +67,21 @@ build/verilog/%.v: $(LIBS) cestor/verilog.py | setup
 verilog-update: $(VERILOG)
 	cp $(VERILOG) verilog/
 
+# ---------------------------------------------------------------- tub diodes ---
+
+# The standby bench reads the committed copy, which is renewed by hand after a
+# layout change.
+TUB_PARAMS   := build/standby/tubs.inc
+
+tub-params: $(TUB_PARAMS)
+
+$(TUB_PARAMS): $(TUB_CELLS:%=build/gds/%.gds) cestor/tub.py cestor/kit.py | setup
+	@mkdir -p $(@D)
+	$(PY) -m cestor.tub $@ $(TUB_CELLS:%=build/gds/%.gds)
+
+tub-params-update: tub-params
+	cp $(TUB_PARAMS) bench/standby_tubs.inc
+
 # -------------------------------------------------------------- liberty ---
 
 # Both corners share one pool of ngspice processes, one for each core.
@@ -87,8 +103,16 @@ lib-check: $(LIBS) | setup
 
 # ---------------------------------------------------------------- signoff ---
 
-signoff: views liberty lib-check
+signoff: views tub-params liberty lib-check
 	signoff run signoff/cestor.toml
+
+# Standby tables from the last signoff run; standby-update renews the page
+# that doc/standby.rst includes.
+standby: | setup
+	$(PY) -m cestor.standby report --out build/standby/tables.rst
+
+standby-update: standby
+	cp build/standby/tables.rst doc/standby_tables.rst
 
 # ------------------------------------------------------------- acceptance ---
 
@@ -99,19 +123,35 @@ RUN_LVS      := $(PY) $(KIT_TECH)/klayout/tech/lvs/run_lvs.py --run_mode=deep
 MAGIC        := magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc cestor/tech/extract_devices.tcl
 MARKERS       = echo "$(1): $$(grep -c '<item>' $(1)) markers"; (grep -o "<category>[^<]*</category>" $(1) || true) | sort | uniq -c
 
+# Every kit DRC run holds one of two lanes (lock files) while it runs,
+# whatever -j make was given, because the kit's extra-rule deck has crashed
+# with seven runs at once. signoff is held to one tool at a time, so that it
+# needs one lane too.
+LANES        := build/lanes
+LANE         := $(PY) cestor/tech/lane.py $(LANES) 2
+
 # $(call DRC,folder,name,runs): kit DRC of folder/name.gds with top cell NAME,
 # into a fresh run folder under runs, so that a crash leaves no report behind
-# to be read
-DRC           = rm -rf $(3)/$(2); $(RUN_DRC) --path=$(1)/$(2).gds --topcell=$$(echo $(2) | tr a-z A-Z) \
-                --run_dir=$(3)/$(2) > $(3)/$(2).out 2>&1
+# to be read. It prints its time and ends with the status of run_drc.py.
+DRC           = rm -rf $(3)/$(2); SECONDS=0; \
+                $(LANE) $(RUN_DRC) --path=$(1)/$(2).gds --topcell=$$(echo $(2) | tr a-z A-Z) \
+                --run_dir=$(3)/$(2) > $(3)/$(2).out 2>&1 && code=0 || code=$$?; \
+                echo "$(3)/$(2): kit DRC took $$SECONDS s"; (exit $$code)
 
 # $(call EXTRACT,folder,name,runs): Magic device list of a flat layout
 EXTRACT       = CESTOR_GDS=$(1)/$(2).gds CESTOR_TOP=$$(echo $(2) | tr a-z A-Z) CESTOR_OUT=$(3)/$(2) \
                 $(MAGIC) < /dev/null > $(3)/$(2).log 2>&1
 
-.PHONY: accept-models accept-drc accept-lvs accept-signoff accept-magic accept-controls tub-arrays footer-arrays
+# The parts go to a sub-make with two jobs, the longest kit DRC runs first,
+# so that both cores of CI stay busy. A failed part fails the stage once the
+# others have ended.
+ACCEPT_PARTS := footer-arrays tub-arrays accept-drc accept-signoff accept-lvs accept-magic accept-models
 
-acceptance: accept-models accept-drc accept-lvs accept-signoff accept-magic tub-arrays footer-arrays
+.PHONY: accept-models accept-drc accept-drc-arrays accept-drc-controls accept-drc-slice accept-lvs accept-signoff \
+        accept-magic accept-controls tub-arrays footer-arrays
+
+acceptance:
+	$(MAKE) --no-print-directory --jobs=2 --keep-going --output-sync=target $(ACCEPT_PARTS)
 
 build/gds/ISO_ACCEPT.gds: layout/ISO_ACCEPT.py cestor/*.py build/gds/FOOT_SLP.gds | setup
 	@mkdir -p $(@D) $(ACCEPT)
@@ -126,14 +166,22 @@ accept-models:
 
 # run_drc.py exits 1 on any marker. The slice and the allowed arrays must be
 # clean. Each control island must fail on the rules named for it.
-accept-drc: build/gds/ISO_ACCEPT.gds
+accept-drc: accept-drc-arrays accept-drc-controls accept-drc-slice
+
+accept-drc-arrays: build/gds/ISO_ACCEPT.gds
 	@mkdir -p $(ACCEPT)/drc
-	$(call DRC,build/gds,ISO_ACCEPT,$(ACCEPT)/drc)
 	$(call DRC,$(ACCEPT),arrays,$(ACCEPT)/drc)
-	$(call DRC,$(ACCEPT),controls,$(ACCEPT)/drc) || true
 	$(PY) -m cestor.markers $(ACCEPT)/drc/arrays/arrays_ARRAYS_full.lyrdb $(ACCEPT)/arrays.islands.json
+
+accept-drc-controls: build/gds/ISO_ACCEPT.gds
+	@mkdir -p $(ACCEPT)/drc
+	$(call DRC,$(ACCEPT),controls,$(ACCEPT)/drc) || true
 	$(PY) -m cestor.markers $(ACCEPT)/drc/controls/controls_CONTROLS_full.lyrdb $(ACCEPT)/controls.islands.json \
 	  --misses signoff/pending
+
+accept-drc-slice: build/gds/ISO_ACCEPT.gds
+	@mkdir -p $(ACCEPT)/drc
+	$(call DRC,build/gds,ISO_ACCEPT,$(ACCEPT)/drc)
 
 # run_lvs.py exits with 0 on a mismatch too, so its summary line is read.
 accept-lvs: build/gds/ISO_ACCEPT.gds
@@ -148,7 +196,7 @@ accept-signoff: build/gds/ISO_ACCEPT.gds
 	cp build/extracted/ISO_ACCEPT.spice $(ACCEPT)/ISO_ACCEPT.extracted.spice
 	grep -E '^X.* sg13_lv_(nmos|pmos) ' $(ACCEPT)/ISO_ACCEPT.extracted.spice
 	! grep -qi pnpmpa $(ACCEPT)/ISO_ACCEPT.extracted.spice
-	signoff run signoff/iso_accept.toml --only lvs,drc | tee $(ACCEPT)/signoff.out
+	$(LANE) signoff run signoff/iso_accept.toml -j 1 --only lvs,drc | tee $(ACCEPT)/signoff.out
 
 # Every PMOS under the inverter rows must come back as sg13_lv_pmos.
 accept-magic: build/gds/ISO_ACCEPT.gds
@@ -162,7 +210,7 @@ accept-magic: build/gds/ISO_ACCEPT.gds
 # Each control breaks the slice once and must be refused.
 accept-controls: build/gds/ISO_ACCEPT.gds
 	rm -rf $(ACCEPT)/controls/drc
-	! $(RUN_DRC) --path=$(ACCEPT)/controls/ring_narrow.gds --topcell=ISO_ACCEPT \
+	! $(LANE) $(RUN_DRC) --path=$(ACCEPT)/controls/ring_narrow.gds --topcell=ISO_ACCEPT \
 	  --run_dir=$(ACCEPT)/controls/drc > $(ACCEPT)/controls/drc.out 2>&1
 	$(call MARKERS,$(ACCEPT)/controls/drc/ring_narrow_ISO_ACCEPT_full.lyrdb)
 	grep -q "'nmosi.c'" $(ACCEPT)/controls/drc/ring_narrow_ISO_ACCEPT_full.lyrdb
@@ -188,29 +236,29 @@ accept-controls: build/gds/ISO_ACCEPT.gds
 TUB_DRAWN    := CPFF_X1 CPFF_X2 CPLT_X1
 TUB_ARRAYS   := build/arrays
 
-# The kit DRC runs one at a time, because the extra-rule deck has crashed with
-# several runs at once. A run that stops early logs no total run time and
-# writes no full report, and either fails the target. Every step is run, so
-# that one pass shows all results, and the target fails at the end.
-tub-arrays: $(TUB_DRAWN:%=build/gds/%.gds) $(TUB_DRAWN:%=cdl/%.cdl)
+.PHONY: $(TUB_DRAWN:%=tub-arrays-%)
+
+tub-arrays: $(TUB_DRAWN:%=tub-arrays-%)
+
+# A kit DRC run that stops early logs no total run time and writes no full
+# report, and either fails the target. Every step after the arrays are
+# written is run, so that one pass shows all results, and the target fails at
+# the end.
+$(TUB_DRAWN:%=tub-arrays-%): tub-arrays-%: build/gds/%.gds cdl/%.cdl
+	rm -rf $(TUB_ARRAYS)/$*
+	$(PY) -m cestor.tub_arrays build/gds/$*.gds $* $(TUB_ARRAYS)/$*
+	mkdir -p $(TUB_ARRAYS)/$*/drc $(TUB_ARRAYS)/$*/extract
 	status=0; \
-	for cell in $(TUB_DRAWN); do \
-	  folder=$(TUB_ARRAYS)/$$cell; \
-	  rm -rf $$folder; \
-	  $(PY) -m cestor.tub_arrays build/gds/$$cell.gds $$cell $$folder || { status=1; continue; }; \
-	  mkdir -p $$folder/drc $$folder/extract; \
+	folder=$(TUB_ARRAYS)/$*; \
+	$(call DRC,$$folder,arrays,$$folder/drc) || true; \
+	grep -q 'Total DRC Run time' $$folder/drc/arrays.out || { echo "$*: kit DRC did not finish" >&2; status=1; }; \
+	$(PY) -m cestor.markers $$folder/drc/arrays/arrays_ARRAYS_full.lyrdb $$folder/arrays.islands.json || status=1; \
+	for gds in $$folder/magic/*.gds; do \
+	  name=$$(basename $$gds .gds); \
 	  SECONDS=0; \
-	  $(call DRC,$$folder,arrays,$$folder/drc) || true; \
-	  echo "$$cell: kit DRC of the arrays took $$SECONDS s"; \
-	  grep -q 'Total DRC Run time' $$folder/drc/arrays.out || { echo "$$cell: kit DRC did not finish" >&2; status=1; }; \
-	  $(PY) -m cestor.markers $$folder/drc/arrays/arrays_ARRAYS_full.lyrdb $$folder/arrays.islands.json || status=1; \
-	  for gds in $$folder/magic/*.gds; do \
-	    name=$$(basename $$gds .gds); \
-	    SECONDS=0; \
-	    $(call EXTRACT,$$folder/magic,$$name,$$folder/extract) || status=1; \
-	    echo "$$cell: Magic extraction of $$name took $$SECONDS s"; \
-	    $(PY) -m cestor.devices $$folder/extract/$$name/$${name^^}.spice --pmos $$(cat $$folder/magic/$$name.pmos) || status=1; \
-	  done; \
+	  $(call EXTRACT,$$folder/magic,$$name,$$folder/extract) || status=1; \
+	  echo "$*: Magic extraction of $$name took $$SECONDS s"; \
+	  $(PY) -m cestor.devices $$folder/extract/$$name/$${name^^}.spice --pmos $$(cat $$folder/magic/$$name.pmos) || status=1; \
 	done; \
 	exit $$status
 
@@ -233,9 +281,7 @@ footer-arrays: build/gds/FOOT_SLP.gds build/gds/FOOT_TRI.gds $(FOOTER_FAULT)
 	$(PY) $(FOOTER_COPY)/layout/FOOT_SLP.py $(FOOTER_COPY)/FOOT_SLP.gds
 	$(PY) -m cestor.footer_arrays layout $(FOOTER_ARRAYS) build/gds/FOOT_SLP.gds build/gds/FOOT_TRI.gds \
 	  --control $(FOOTER_COPY)/FOOT_SLP.gds
-	SECONDS=0; \
-	$(call DRC,$(FOOTER_ARRAYS),arrays,$(FOOTER_ARRAYS)/drc) || true; \
-	echo "footer arrays: kit DRC took $$SECONDS s"; \
+	$(call DRC,$(FOOTER_ARRAYS),arrays,$(FOOTER_ARRAYS)/drc) || true
 	grep -q 'Total DRC Run time' $(FOOTER_ARRAYS)/drc/arrays.out || { echo "footer arrays: kit DRC did not finish" >&2; exit 1; }
 	$(PY) -m cestor.footer_arrays judge $(FOOTER_ARRAYS)/drc/arrays/arrays_ARRAYS_full.lyrdb \
 	  $(FOOTER_ARRAYS)/arrays.islands.json
@@ -301,7 +347,8 @@ single-devices: bench/single_devices.sp
 # ------------------------------------------------------------------ tests ---
 
 # The VGND hand check reads the netlists that signoff extracts.
-TEST_NETLISTS := build/extracted/CPFF_X1.spice build/extracted/FOOT_SLP.spice
+TEST_NETLISTS := build/extracted/CPFF_X1.spice build/extracted/CPFF_X2.spice build/extracted/CPLT_X1.spice \
+                 build/extracted/FOOT_SLP.spice
 
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 	signoff extract signoff/cestor.toml $*

@@ -49,6 +49,22 @@ let leak_pa    = -i(vvgnd) * 1e12
 let leak_pa_um = leak_pa / gate_um
 print leak_pa
 print leak_pa_um
+
+* Leakage in each mode is the current drawn from VDD, from SC when it is high
+* and from VGND, per um of MS. VGND sits at VSS when active and at VDD in
+* sleep.
+alterparam on = 1
+alterparam at_limit = 0
+alterparam drop = 0
+reset
+op
+let leak_active_pa_um = -(i(vdd) + i(vsc) + i(vvgnd)) * 1e12 / gate_um
+print leak_active_pa_um
+alterparam on = 0
+reset
+op
+let leak_sleep_pa_um = -(i(vdd) + i(vvgnd)) * 1e12 / gate_um
+print leak_sleep_pa_um
 .endc
 
 .end

@@ -1,6 +1,6 @@
-FOOT_TRI mode levels, on-resistance and wake
+FOOT_TRI mode levels, on-resistance, leakage and wake
 * ----------------------------------------------------------------------------
-* foot_tri.sp    Tri-modal footer levels, on-resistance and wake
+* foot_tri.sp    Tri-modal footer levels, on-resistance, leakage and wake
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------- timing ---
@@ -59,6 +59,19 @@ Vsleepr sleepr 0  {off * vdd}
 Vvgndr  vgndr  0  {forced}
 Xron    sleepr vss vgndr vdd vss FOOT_TRI
 
+* A third slice on its own sources gives the leakage in each mode. Its VGND
+* is forced to VSS when active, to VDD in sleep and to the level that the
+* mode sweep finds in drowsy mode.
+.param sleep_share  = 0
+.param drowsy_share = 0
+.param vgnd_share   = 0
+
+Vddl     vddl     0  {vdd}
+Vsleepl  sleepl   0  {sleep_share * vdd}
+Vdrowsyl drowsyl  0  {drowsy_share * vdd}
+Vvgndl   vgndl    0  {vgnd_share * vdd}
+Xleak    sleepl drowsyl vgndl vddl vss FOOT_TRI
+
 * --------------------------------------------------------------- analysis ---
 
 * The sleep level is set by a few pA of leakage, near the default abstol.
@@ -97,12 +110,14 @@ let vgnd_drowsy_ratio   = vgnd_drowsy / supply
 let vgnd_mode_gap_ratio = vgnd_sleep_ratio - vgnd_drowsy_ratio
 let sleep_control_pa    = -idd_sleep * 1e12
 let drowsy_control_pa   = -idd_drowsy * 1e12
+* the active level is a DC point with leakage only, so it is not judged
 print vgnd_active_ratio
 print vgnd_sleep_ratio
 print vgnd_drowsy_ratio
 print vgnd_mode_gap_ratio
 print sleep_control_pa
 print drowsy_control_pa
+set drowsy_level = $&vgnd_drowsy_ratio
 
 * on-resistance at 50 mV and at the VGND limit of 0.1 VDD
 op
@@ -144,6 +159,31 @@ let vgnd_restore_ratio = vgnd_read / supply
 print wake_gs_ns
 print wake_vgnd_ns
 print vgnd_restore_ratio
+
+* Leakage in each mode is the current drawn from VDD, from SLEEP and DROWSY
+* when they are high and from VGND, per um of MS. In drowsy mode most of it
+* is the clamp current that the two bits' leakage sets at the drowsy level.
+alterparam sleep_share = 0
+alterparam drowsy_share = 0
+alterparam vgnd_share = 0
+reset
+op
+let leak_active_pa_um = -(i(vddl) + i(vvgndl)) * 1e12 / gate_um
+print leak_active_pa_um
+
+alterparam sleep_share = 1
+alterparam vgnd_share = 1
+reset
+op
+let leak_sleep_pa_um = -(i(vddl) + i(vsleepl) + i(vvgndl)) * 1e12 / gate_um
+print leak_sleep_pa_um
+
+alterparam drowsy_share = 1
+alterparam vgnd_share = $drowsy_level
+reset
+op
+let leak_drowsy_pa_um = -(i(vddl) + i(vsleepl) + i(vdrowsyl) + i(vvgndl)) * 1e12 / gate_um
+print leak_drowsy_pa_um
 .endc
 
 .end

@@ -63,9 +63,13 @@ Cqb   qb vss 10f
 
 * The kit's Liberty takes slew from 20% to 80%, so each ramp is slew / 0.6.
 * Xa holds 1 and Xb holds 0 through the first sleep, the inverse through the
-* second. D changes 1 ns after the first readback.
-Vda   da    0  pwl(0 {vdd} {t_release1 + 1n} {vdd} {t_release1 + 1n + ramp} 0)
-Vdb   db    0  pwl(0 0 {t_release1 + 1n} 0 {t_release1 + 1n + ramp} {vdd})
+* second. D takes the next write's level 1 ns after the first readback, and
+* is forced high once SC_FF is high, the sleep level of D.
+Vda   da    0  pwl(0 {vdd}
++ {t_release1 + 1n}    {vdd}  {t_release1 + 1n + ramp}    0
++ {t_enter2 + ramp}    0      {t_enter2 + 2 * ramp}       {vdd})
+Vdb   db    0  pwl(0 0
++ {t_enter1 + ramp}    0      {t_enter1 + 2 * ramp}       {vdd})
 
 Vclk  clk   0  pwl(0 0
 + {t_write1}              0  {t_write1 + ramp}              {vdd}

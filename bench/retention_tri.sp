@@ -64,9 +64,13 @@ Cqb   qb vss 10f
 
 * The kit's Liberty takes slew from 20% to 80%, so each ramp is slew / 0.6.
 * Xa holds 1 and Xb holds 0 through the first pattern, the inverse through the
-* second. D changes 1 ns after the first readback.
-Vda   da    0  pwl(0 {vdd} {t_release1 + 1n} {vdd} {t_release1 + 1n + ramp} 0)
-Vdb   db    0  pwl(0 0 {t_release1 + 1n} 0 {t_release1 + 1n + ramp} {vdd})
+* second. D takes the next write's level 1 ns after the first readback, and
+* is forced high once SC_FF is high, the sleep level of D.
+Vda   da    0  pwl(0 {vdd}
++ {t_release1 + 1n}    {vdd}  {t_release1 + 1n + ramp}    0
++ {t_enter2 + ramp}    0      {t_enter2 + 2 * ramp}       {vdd})
+Vdb   db    0  pwl(0 0
++ {t_enter1 + ramp}    0      {t_enter1 + 2 * ramp}       {vdd})
 
 Vclk  clk   0  pwl(0 0
 + {t_write1}              0  {t_write1 + ramp}              {vdd}
@@ -199,13 +203,19 @@ let keep1   = min(vecmin(held_a + 10 * (1 - window1)), vecmin(held_b + 10 * (1 -
 let keep2   = min(vecmin(10 * (1 - window2) - held_a), vecmin(10 * (1 - window2) - held_b))
 let keeper_margin_ratio = min(keep1, keep2) / supply
 
-* VGND at every clock edge
+* VGND at every clock edge, and from each edge until Q settles
 let vgnd_edge = -supply
 foreach k 1 2 3 4 5 6 7 8 9 10
   meas tran vgnd_edge$k find drop when v(clk)=$&half cross=$k
   let vgnd_edge = max(vgnd_edge, vgnd_edge$k)
 end
 let vgnd_active_ratio = vgnd_edge / supply
+
+* Q settles well within half a period, so each window runs to the next edge
+let clocked1 = (time ge t_write1) and (time le t_write1 + 2 * period)
+let clocked2 = (time ge t_write2) and (time le t_write2 + 2 * period)
+let clocked3 = (time ge t_last) and (time le t_last + period)
+let vgnd_bounce_ratio = vecmax(drop * (clocked1 or clocked2 or clocked3)) / supply
 
 * The drowsy level has a window, so both patterns are printed under one name
 print readback_errors
@@ -217,6 +227,7 @@ print vgnd_drowsy_ratio
 print vgnd_mode_gap_ratio
 print keeper_margin_ratio
 print vgnd_active_ratio
+print vgnd_bounce_ratio
 print vgnd_restore_ratio
 print sleep_settle_ms
 print drowsy_settle_ms

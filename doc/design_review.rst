@@ -55,8 +55,9 @@ and stands in ``signoff/pending``.
      - medium
      - Target kept, per-part table and a study of the inner pass gates,
        footer width and tub area.
-     - bench/standby.sp: not yet run. FOOT_SLP off leakage is
-       4.17 pA/um at ss (``foot_slp_leak`` row).
+     - bench/standby.sp (``doc/standby.rst``): CPFF_X1 404 pA a bit at
+       ss with D high and CLK low, 0.176 of the kit flip-flop. FOOT_SLP off
+       leakage is 4.17 pA/um at ss (``foot_slp_leak`` row).
    * - B5
      - Kit-sized tables and 11-step searches need about 9,800 runs, over
        30 minutes on 2 cores.
@@ -64,10 +65,11 @@ and stands in ``signoff/pending``.
      - 5 by 5 delay and 3 by 3 constraint tables, 8-step searches in one
        ngspice process, stage minutes printed by CI.
      - ``make liberty``: both corners of the four timed cells in 10.5 min
-       on two cores (the Liberty committed with the shorter searches, run in
-       the checkout at 15:47 UTC on 2026-12-20; 12.6 min in CI at 3e92d4a
-       before them), within the 12 minutes of its issue and over the
-       10 minutes planned (``plan:budget:characterisation``). 5 by 5 delay
+       on two cores in the checkout (finished at 15:38 UTC on 2026-12-20)
+       and 10.0 min with the extraction in CI at a5fa8fb, against 12.6 min
+       in CI at 3e92d4a before the shorter searches. That is within the
+       12 minutes of its issue and at the 10 minutes planned
+       (``plan:budget:characterisation``). 5 by 5 delay
        tables with points added where they bend, 3 by 3 constraint tables.
        CI prints the minutes of each stage.
    * - O1
@@ -178,7 +180,8 @@ into the part's row here and into ``signoff/pending``.
        at VDD, from the lv PMOS junctions held near 0 V. The lv PMOS now sits
        at VDD and the hv MP1 at the output, which brings AON_NOR to 15 pA.
      - ``aon_nor_isolation`` and ``aon_nor_leak`` rows on the extracted
-       AON_NOR. The block's isolation: not yet run
+       AON_NOR (the 15 pA is the VDD pin, and the row now counts the input
+       current too, R3-2). The block's isolation: not yet run
        (``plan:review2:q_isolation``).
    * - S2
      - BUF sits on VGND, so in sleep CLK floats towards VDD and N1 and N2
@@ -333,7 +336,9 @@ arrays, and a fresh reading of the revision found the cases below.
      - Figures updated, and the standby study works on the footer share,
        the tub area and the inner pass gates. A row still missed after three
        recorded attempts stays pending, marked out of reach.
-     - bench/standby.sp: not yet run (``plan:study:standby_parts``).
+     - bench/standby.sp per-part table (``doc/standby.rst``): the tub
+       diode is 99.7 pA at ss. The attempts: not yet run
+       (``plan:study:standby_attempts``).
 
 5 CPFF_X1
 =========
@@ -373,7 +378,8 @@ otherwise.
        leaks; by the device survey's per-um figures about 17 pA (tt) and
        156 pA (ss) a bit.
      - write_clk_q_cpff_x1 row: 0.965 (tt) and 0.966 (ss). Leakage:
-       bench/standby.sp, not yet run (``plan:study:standby_parts``).
+       bench/standby.sp gives P1-2 23.3 pA (tt) and 146 pA (ss) a bit,
+       with D high and CLK low.
    * - C3
      - CKP re-arms through MP1 slowly, as O5 found. With a CLK low phase of
        1.9 ns CKP was at 0.82 V of 1.08 V at the next edge at ss, and the
@@ -447,8 +453,8 @@ the change to CPFF_X2's driver added C9 to C11. The figures are from
      - MP1 of the latch with five fingers (3.2 um) on one hv Activ, SC_FF's
        contact beside it. It is off in sleep, in series with MPA.
      - write_restore_cplt_x1 row: 0.577 ns (tt) and 0.933 ns (ss). Its
-       sleep leakage: bench/standby.sp, not yet run
-       (``plan:study:standby_parts``).
+       sleep leakage: bench/standby.sp gives I3 with MP1 and the SC_FF gate
+       39.8 pA at tt against 27.5 pA in CPFF_X1.
    * - C9
      - With SB's load doubled, CPFF_X2 loses writes with a slow CLK edge
        and a light load. With mismatch at tt, a 200 ps CLK slew and no
@@ -529,7 +535,7 @@ from ``signoff run`` on the extracted cells unless a row says otherwise.
      - medium
      - MS1 of four fingers (2.56 um), 2.55 ns at ss.
      - foot_tri_vgnd_restore row, under 0.001 VDD. The leakage:
-       bench/standby.sp, not yet run (``plan:study:standby_parts``).
+       ``leak_sleep_pa_um`` of bench/foot_tri.sp, 5.21 pA/um at ss.
    * - T4
      - The two patterns of bench/retention_tri.sp are mirror images, so
        both segments give the same levels and the bench's least picks are
@@ -633,3 +639,96 @@ raised the cases below. The figures are from ``make liberty`` and
        the operating point, and the power of the pulls is counted.
      - The leakage items of signoff's arcs check, and the second source
        of V5.
+
+9 Revision 3 and the standby bench
+==================================
+
+The third revision of the plan's review raised R3-1 to R3-5, and building
+the standby bench raised P1 to P4. The figures are from ``signoff run`` on
+the extracted cells (16:02 UTC on 2026-12-20) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - With CLK high in sleep N1 and N2 are on, and an off N3 or N4 carries
+       the full supply into the low keeper node, a penalty larger than the
+       whole 110 pA row at ss.
+     - medium
+     - The levels are chosen from all four pairs of D and CLK at both
+       corners. D high and CLK low is the least for every register, so BUF
+       needs an always-on hv clamp from CLK to VSS that SC_FF turns on.
+     - bench/standby.sp prints every pair (``doc/standby.rst``, section
+       2); CLK high costs CPFF_X1 5.1% of the kit flip-flop at ss. The
+       retention benches hold D high and CLK low through sleep and pass.
+       BUF holding CLK low with VGND floating: not yet run.
+   * - R3-2
+     - The per-bit figure left out the AON_NOR that isolates each Q, which
+       draws gate current into A and B with B high and A near VDD, and
+       ``aon_nor_leak`` read the VDD pin alone.
+     - medium
+     - AON_NOR is its own line per bit with its input currents, and
+       ``aon_nor_leak`` counts the current into every input above VSS. Its
+       MNA and MNB join the thick-oxide attempt of the register revision.
+     - bench/standby.sp ``aon_nor_pa`` (A from 0.8 to 1.0 VDD): 38.8 pA
+       at tt and 17.2 pA at ss. ``aon_nor_leak`` (A from 0 to VDD, a kit
+       inverter on Y): 39.6 pA at tt, over its 21 pA stretch row, and
+       18.8 pA at ss. Thick-oxide MNA and MNB: not yet run.
+   * - R3-3
+     - OpenROAD cannot connect a row cell's Metal2 VGND pin, so footers
+       and BUF placed as row cells could never pass the routed item.
+     - medium
+     - Every slice with VGND, and every slice that only the column needs,
+       is a column slice (row = false) judged in COL16 and the arrays.
+     - COL16 drc and lvs, the routed block: not yet run.
+   * - R3-4
+     - The COL16 area goal cannot be met at a row width of 24.96 um, even
+       with fewer footer rows.
+     - medium
+     - The arithmetic is stated and the goal kept as a recorded miss.
+     - COL16.area_um2: not yet run (COL16 not tiled).
+   * - R3-5
+     - The CI budget had no share for the acceptance stage, which took 9.2
+       to 18.5 minutes with its kit DRC runs one after another.
+     - high
+     - The acceptance stage runs its kit DRC jobs two at a time and has
+       its own 10-minute share, and signoff's share is 15 minutes.
+     - The stage took 13.6 min in CI at a5fa8fb with one kit DRC run after
+       another, and 7.4 min with two lanes on two cores in the checkout.
+       CI prints the minutes of each stage.
+   * - P1
+     - ngspice puts gmin across each junction of the isolbox diodes, so
+       the tub diode read 12.0 pA at tt, nearly all of it gmin.
+     - medium
+     - bench/standby.sp sets gmin to 1e-15. No MOSFET current moved.
+     - The tub part of the standby run: 0.013 pA at tt, 99.7 pA at ss.
+   * - P2
+     - ``foot_tri_vgnd_active`` was judged at a DC point where only
+       leakage flows (5e-7 of VDD), so it could not fail. The transient row
+       ``retention_tri_vgnd_active`` samples VGND at the CLK edges only,
+       before Q discharges into VGND.
+     - medium
+     - ``foot_tri_vgnd_active`` is removed. ``retention_tri_vgnd_bounce``
+       takes the highest VGND from each CLK edge until Q settles, every Q
+       falling into 10 fF, as ``retention_vgnd_bounce`` does for FOOT_SLP.
+     - ``retention_tri_vgnd_bounce``: 0.032 at tt and 0.045 at ss, against
+       0.010 and 0.019 at the edges.
+   * - P3
+     - An operating point in sleep from scratch puts the keepers at their
+       metastable point (1.6 uA for a CPFF_X1 bit at tt).
+     - medium
+     - Each standby point is a DC sweep from pulled keepers to free ones,
+       and the run fails when a keeper or a kit Q ends away from its state.
+     - bench/standby.sp, both corners.
+   * - P4
+     - Aligned tub rows that share a VDD rail merge their nBuLay, so the
+       column's tub diode is smaller than sixteen separate ones.
+     - low
+     - The per-cell figure is kept as the upper bound.
+     - The column's own standby figure: not yet run (COL16 not tiled).

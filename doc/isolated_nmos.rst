@@ -533,3 +533,12 @@ The acceptance stage of ``.ci/run`` (``make acceptance accept-controls``) took
 read"). Its kit DRC runs took 26 s for the slice, 52 s for ``arrays``, 33 s
 for ``controls`` and 90 s for the CPFF_X1 arrays of ``make tub-arrays``, and
 each Magic extraction took about one second.
+
+With the tub arrays of CPFF_X2 and CPLT_X1 and the footer arrays added, the
+stage took 14.0 minutes on two cores with its kit DRC runs one after another.
+It now runs its parts in a sub-make with two jobs, and every kit DRC run holds
+one of two lanes (``cestor/tech/lane.py``), because the extra-rule deck
+crashed once with seven runs at once. The stage then took 7.4 minutes on two
+cores (``taskset -c 2,3 make acceptance accept-controls`` in the checkout on
+2026-12-20), the footer arrays' 310 s of kit DRC beside the three tub
+arrays' 100 s each.

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench/aon_nor.sp"
 SCHEMATIC = ROOT / "cdl/AON_NOR.cdl"
 LIMITS = ROOT / "spec/cestor.limits.toml"
-LEVELS = "0 0.08 0.2 0.5 1"
+LEVELS = "0 0.08 0.2 0.5 0.8 0.9 1"
 
 
 def cells():

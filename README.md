@@ -33,7 +33,8 @@ The library's cells are listed below with their state in this release.
 gives the shortest CLK low phase of CPFF_X1 (`make clk-low`).
 `doc/characterisation.rst` compares the flip-flops' Liberty with the kit's
 sg13g2_dfrbpq_1, and `doc/liberty_notes.rst` says how OpenSTA, Yosys and
-OpenROAD read the power attributes.
+OpenROAD read the power attributes. `doc/standby.rst` gives the sleep
+leakage of a bit, its parts and the chosen sleep levels.
 Everything that is not built or not met yet is listed in `signoff/pending`,
 one row with its reason each.
 
@@ -79,9 +80,10 @@ of CLK carries 25% more, as the CLK low-time sweep sets it. The clock pins
 of the registers carry a max_transition of 150 ps, the slow-clock write row
 of the specification. On two cores (`taskset -c 0,1`) `make liberty` took
 10.5 minutes for both corners in the checkout on 2026-12-20 (1,260 s of
-ngspice in 5,781 runs), within the 12 minutes of its issue and over the
-plan's ten minutes for extraction and characterisation (a row in
-`signoff/pending`). CI prints the minutes of each stage.
+ngspice in 5,781 runs), and the CI stage with the extraction 10.0 minutes at
+a5fa8fb. That is within the 12 minutes of its issue and at the plan's ten
+minutes with no margin (a row in `signoff/pending`). CI prints the minutes
+of each stage.
 `make lib-update` copies the Liberty into `lib/` and writes the Verilog
 models with their specify blocks from it (`cestor/verilog.py`). signoff
 compares both with the ones just built.
@@ -125,11 +127,13 @@ After a layout change, `make lef-update` renews the committed LEF, which
 signoff compares with the rebuilt one. `make acceptance` repeats the
 isolated-NMOS acceptance study of `doc/isolated_nmos.rst`, and
 `make accept-controls` shows that each of its steps can fail.
-`make acceptance` ends with `make tub-arrays`, which places every drawn tub
+`make acceptance` runs its parts two at a time, and every kit DRC run in it
+holds one of two lanes, because the kit's extra-rule deck crashed once with
+seven runs at once. One part is `make tub-arrays`, which places every drawn tub
 slice (the list `TUB_DRAWN`) against the kit cells at every site offset and
 against itself across both rails, runs the kit DRC on these arrays, and
 extracts the slice under rows of sg13g2_inv_1 with Magic. The results are
-written to `build/arrays/CELL`. It then runs `make footer-arrays`, which
+written to `build/arrays/CELL`. Another is `make footer-arrays`, which
 does the same for the footer slices against each other, themselves and the
 kit cells, and keeps FOOT_SLP without its NWell strip as a control that must
 fail NW.b. `make clk-low` runs the CLK low-time sweep of
@@ -159,3 +163,23 @@ many offsets, and which offsets pass depends on the tub's width, so every
 offset but the aligned one is forbidden. The runs behind this rule, with
 their commands, are in section 9 of `doc/isolated_nmos.rst`. OpenROAD knows
 no such rule, so the tub slices reach a block only inside COL16.
+
+## 7 Sleep levels and standby
+
+In sleep SC_FF is high, the footers are off and VGND floats. The column holds
+the registers' inputs at the levels below, which give the least leakage of
+the four pairs at both corners (`doc/standby.rst`, section 2).
+
+| Input | Level in sleep | Held by |
+|-------|----------------|---------|
+| D     | high | the accumulator's isolation logic, once SC_FF is high |
+| CLK (GATE) | low | BUF, with an always-on hv clamp from CLK to VSS that SC_FF turns on |
+
+`bench/standby.sp` (the signoff bench `standby`) gives the current of one
+bit in sleep, with its footer share and tub diode, over that of
+sg13g2_dfrbpq_1 held on, and its post step splits it into the parts of the
+bit. After `make`, `make standby` prints the tables of `doc/standby.rst` from
+the signoff run and fails when a figure is missing or does not add up;
+`make standby-update` copies them into `doc/standby_tables.rst`. The
+registers miss the specification's 5% at both corners, and the misses stand
+in `signoff/pending`.
