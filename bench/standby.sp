@@ -23,7 +23,7 @@ Standby current per bit of the retention registers against sg13g2_dfrbpq_1
 * gives 12 pA at tt, more than the diodes themselves.
 .option gmin=1e-15
 
-* ---------------------------------------------------------------- controls ---
+* --------------------------------------------------------------- controls ---
 
 * pair runs from 0 to 3 as 2 D + CLK. A point found in sleep from scratch
 * settles at a keeper's metastable point, so each pair is swept from rel = 0,
@@ -170,7 +170,7 @@ Vd_k7   d_k7   0  {vdd}
 Xkit_k7 q_k7 ck_k7 d_k7 rb_k7 dd_k7 0 sg13g2_dfrbpq_1
 Bq_k7   xkit_k7.net4 0 i = {pull * (1 - v(rel)) * (v(xkit_k7.net4) - vdd)}
 
-* -------------------------------------------------------------------- AON_NOR ---
+* ---------------------------------------------------------------- AON_NOR ---
 
 * The isolation gate on each Q, B high and A at a share of VDD that stands
 * for a Q on the floating VGND
@@ -181,7 +181,7 @@ Ba    a_src  0 v = {vdd} * v(alev)
 Vna   a_src  a_nor 0
 Xnor  a_nor b_nor y_nor dd_nor 0 AON_NOR
 
-* ---------------------------------------------------------------- analysis ---
+* --------------------------------------------------------------- analysis ---
 
 .csparam sleep_d   = {sleep_d}
 .csparam sleep_clk = {sleep_clk}

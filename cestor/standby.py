@@ -78,7 +78,7 @@ def group(cell, name, model, nets):
     raise StandbyError(f"{cell}: device {name} ({model} {' '.join(nets)}) belongs to no part")
 
 
-# ------------------------------------------------------------ parts deck ---
+# ------------------------------------------------------------- parts deck ---
 
 def preamble(run_deck, cells_path):
     """The header, the included cells and the parameters of the bench's own run."""
@@ -401,7 +401,7 @@ def report(folder, limits, corners=CORNERS, pdk_root=None):
     return "\n".join(lines)
 
 
-# ------------------------------------------------------------ command line ---
+# ----------------------------------------------------------- command line ---
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cestor.standby")

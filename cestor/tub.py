@@ -32,7 +32,7 @@ class Tub:
                 "aw": self.well_area * 1e-12, "pw": self.well_perimeter * 1e-6}
 
 
-# ------------------------------------------------------------ measuring ---
+# -------------------------------------------------------------- measuring ---
 
 def read_layout(path, name):
     try:
@@ -81,7 +81,7 @@ def measure(path, name=None):
                well_perimeter=round(well.perimeter() * dbu, 3))
 
 
-# -------------------------------------------------------------- include ---
+# ---------------------------------------------------------------- include ---
 
 def parameter_name(kind, cell):
     return f"tub_{kind}_{cell.lower()}"

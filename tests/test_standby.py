@@ -59,7 +59,7 @@ def test_misses_worst_first_in_both_orders(ratios):
     assert [ratio for _, _, ratio in found] == [0.23, 0.18]
 
 
-# ------------------------------------------------------------------ sums ---
+# ------------------------------------------------------------------- sums ---
 
 def sums(total, parts_sum, added):
     figures = {}
@@ -79,7 +79,7 @@ def test_parts_that_do_not_add_up_fail(total, parts_sum, added):
         standby.check_sums(sums(total, parts_sum, added), "tt")
 
 
-# -------------------------------------------------------------- netlists ---
+# --------------------------------------------------------------- netlists ---
 
 def test_unclosed_subcircuit_fails():
     with pytest.raises(StandbyError, match="no .ends"):
@@ -111,7 +111,7 @@ def test_parts_deck_needs_the_bench_parameters(tmp_path):
         standby.parts_deck("title\n.param sleep_d = 1\nV1 a 0 1\n", cells)
 
 
-# ---------------------------------------------------------------- report ---
+# ----------------------------------------------------------------- report ---
 
 def copy_run(tmp_path):
     """The committed run of the standby and footer benches, to be spoilt."""

@@ -53,7 +53,7 @@ def parse(text):
     return values
 
 
-# ------------------------------------------------------------- measuring ---
+# -------------------------------------------------------------- measuring ---
 
 def test_cpff_x1_matches_the_hand_calculation(cpff_x1_gds):
     clearance = template.TUB_RING_ACTIV_CLEARANCE
@@ -105,7 +105,7 @@ def test_tub_in_a_placed_cell_is_measured(tmp_path):
     assert (measured.well_area, measured.well_perimeter) == pytest.approx((2, 6))
 
 
-# -------------------------------------------------------------- refusals ---
+# --------------------------------------------------------------- refusals ---
 
 def test_cell_without_a_tub_is_refused(layout_source, tmp_path):
     path = tmp_path / "AON_NOR.gds"
@@ -149,7 +149,7 @@ def test_layout_without_the_named_cell_is_refused(cpff_x1_gds):
         tub.measure(cpff_x1_gds, "CPFF_X2")
 
 
-# --------------------------------------------------------------- include ---
+# ---------------------------------------------------------------- include ---
 
 def test_include_reads_back(cpff_x1_gds, tmp_path):
     other = box_gds(tmp_path / "SMALL.gds", "SMALL",
