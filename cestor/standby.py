@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from cestor import spice
+from cestor import devices, spice
 
 REGISTERS = {"CPFF_X1": "cpff_x1", "CPFF_X2": "cpff_x2", "CPLT_X1": "cplt_x1"}
 PORTS = ("D", "CLK", "SC_FF", "Q", "VBN", "VGND", "VDD", "VSS")
@@ -31,14 +31,14 @@ class StandbyError(ValueError):
 
 # --------------------------------------------------------------- netlists ---
 
-def subcircuits(text):
-    """{name: (ports, element lines)} of a SPICE netlist, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
+def subcircuits(path):
+    """{name: (ports, element cards)} of a SPICE netlist, read by the project's card reader."""
+    try:
+        cards = devices.cards(path)
+    except devices.NetlistError as error:
+        raise StandbyError(str(error)) from None
     found, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for _, words in cards:
         keyword = words[0].lower()
         if keyword == ".subckt":
             if current:
@@ -149,7 +149,7 @@ def instrumented(cell, tag, stored, ports, elements):
 def parts_deck(run_deck, cells_path):
     """The deck that splits each register's sleep current into parts, and the
     (register, stored value, source, node, part, sign) of every source read."""
-    found = subcircuits(Path(cells_path).read_text())
+    found = subcircuits(cells_path)
     lines = ["Standby parts", *preamble(run_deck, cells_path), "vrel rel 0 0",
              "vdlev dlev 0 {sleep_d * vdd}", "vcklev cklev 0 {sleep_clk * vdd}"]
     probes = []

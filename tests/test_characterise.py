@@ -171,16 +171,6 @@ def test_bisection_empty_bracket_fails():
         measure.bisect(lambda x: True, 1.0, 1.0)
 
 
-@pytest.mark.parametrize("values", [[3e-11, 8e-11], [8e-11, 3e-11]])
-def test_worst_side_state_in_both_orders(values):
-    assert measure.worst(values) == 8e-11
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(CharacteriseError):
-        measure.worst([])
-
-
 # ------------------------------------------------------------------ judge ---
 
 def switch_after(delay):
@@ -249,6 +239,11 @@ def test_worst_case_in_both_orders_searches_only_what_fails(boundaries):
     # The worse state is searched; the lesser is run once at the result.
     assert held == [1] and searched == ([0, 1] if boundaries[1] > boundaries[0] else [0])
     assert memory["worst"] == boundaries.index(max(boundaries))
+
+
+def test_worst_case_of_nothing_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        measure.worst_case(0, None, None, None, {})
 
 
 def test_worst_case_starts_with_the_last_worst():

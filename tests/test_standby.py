@@ -81,9 +81,13 @@ def test_parts_that_do_not_add_up_fail(total, parts_sum, added):
 
 # --------------------------------------------------------------- netlists ---
 
-def test_unclosed_subcircuit_fails():
+def test_unclosed_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt CPFF_X1 D CLK\nX0 a b c d sg13_lv_nmos w=1u\n")
     with pytest.raises(StandbyError, match="no .ends"):
-        standby.subcircuits(".subckt CPFF_X1 D CLK\nX0 a b c d sg13_lv_nmos w=1u\n")
+        standby.subcircuits(netlist)
+    with pytest.raises(StandbyError, match="missing"):
+        standby.subcircuits(tmp_path / "none.spice")
 
 
 def test_device_of_no_part_fails():
@@ -96,7 +100,7 @@ def test_every_device_of_the_extracted_registers_has_a_part(cell, keeper, pass_g
     path = EXTRACTED / f"{cell}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; make test extracts it")
-    ports, elements = standby.subcircuits(path.read_text())[cell]
+    ports, elements = standby.subcircuits(path)[cell]
     found = [standby.group(cell, words[0], words[5], words[1:5]) for words in elements if words[0][0] in "Xx"]
     assert found.count("keeper") == keeper and found.count("pass_gates") == pass_gates
     assert found.count("p1_2") == 2 and found.count("q_driver") >= 2

@@ -257,6 +257,8 @@ def worst_case(count, searched, holds, guess, memory):
     result less GUARD, and searched only where it fails there, since a state
     that holds there has its own boundary below it. searched(k, guess) is a
     state's confirmed result and holds(k, x) its run with signoff's options."""
+    if count < 1:
+        raise CharacteriseError("no side state to measure")
     first = memory.get("worst", 0)
     order = [first] + [number for number in range(count) if number != first]
     found, chosen = searched(first, guess), first
@@ -305,13 +307,6 @@ def constraint_value(session, cell, reference, arc, cases, slew_related, slew_pi
         return search(lambda x: passes(number, x), start, COARSE, confirm=lambda x: passes(number, x, FINE))
 
     return worst_case(len(cases), searched, lambda number, x: passes(number, x, FINE), guess, memory)
-
-
-def worst(values):
-    """The largest constraint over side states."""
-    if not values:
-        raise CharacteriseError("no side state was measured")
-    return max(values)
 
 
 def pulse_events(pulse, start, width, slew):
