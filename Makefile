@@ -25,7 +25,7 @@ NETLISTS     := $(LIB_CELLS:%=build/extracted/%.spice)
 VERILOG      := $(LIB_CELLS:%=build/verilog/%.v)
 
 .PHONY: all setup layout views lef-update liberty lib-update lib-check verilog-update tub-params \
-        tub-params-update signoff standby standby-update test acceptance clean
+        tub-params-update pulses pulses-update signoff standby standby-update write-ff test acceptance clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -82,6 +82,20 @@ $(TUB_PARAMS): $(TUB_CELLS:%=build/gds/%.gds) cestor/tub.py cestor/kit.py | setu
 tub-params-update: tub-params
 	cp $(TUB_PARAMS) bench/standby_tubs.inc
 
+# ---------------------------------------------------------------- pulses ---
+
+# The column write bench reads the committed copy, which is renewed by hand
+# after a change of the Liberty.
+PULSES       := build/write_column/pulses.inc
+
+pulses: $(PULSES)
+
+$(PULSES): $(LIBS) cestor/pulses.py | setup
+	$(PY) -m cestor.pulses $@ $(LIBS)
+
+pulses-update: pulses
+	cp $(PULSES) bench/write_column_pulses.inc
+
 # -------------------------------------------------------------- liberty ---
 
 # Both corners share one pool of ngspice processes, one for each core.
@@ -103,7 +117,7 @@ lib-check: $(LIBS) | setup
 
 # ---------------------------------------------------------------- signoff ---
 
-signoff: views tub-params liberty lib-check
+signoff: views tub-params pulses liberty lib-check
 	signoff run signoff/cestor.toml
 
 # Standby tables from the last signoff run; standby-update renews the page
@@ -343,6 +357,43 @@ single-devices: bench/single_devices.sp
 	  ( cd $$folder && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/bench/single_devices.sp 2>&1 ) > $(SINGLE)/$$1.log; \
 	  echo "corner $$1"; grep -E '^(q[gd]_|lv[np][0-9]+_gate_pa)' $(SINGLE)/$$1.log; \
 	done
+
+# ---------------------------------------------------------- writes at ff ---
+
+# signoff's corners are tt and ss, so the column write bench runs at the fast
+# corner here, at each supply, temperature and CLK slew of its row.
+WRITE_FF        := build/study/write_ff
+WRITE_FF_POINTS := $(foreach vdd,1.08 1.20,$(foreach temp,25 125,$(foreach slew,97p 115p 150p,$(vdd)_$(temp)_$(slew))))
+WRITE_FF_CELLS  := CPFF_X1 CPFF_X2 CPLT_X1 FOOT_SLP
+KIT_CELLS       := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+write-ff: $(WRITE_FF_POINTS:%=$(WRITE_FF)/%.log)
+	@status=0; \
+	for log in $^; do \
+	  errors=$$(awk '$$1 == "write_errors" && $$2 == "=" && $$3 ~ /^[-+0-9.eE]+$$/ { print $$3 + 0 }' $$log); \
+	  echo "ff $$(basename $$log .log): write_errors $${errors:-missing}"; \
+	  if [ "$$errors" != 0 ] || grep -q '^Error' $$log; then \
+	    echo "$$log: a failed write, a missing figure or an ngspice error" >&2; status=1; \
+	  fi; \
+	done; \
+	exit $$status
+
+# Each point is one folder and one ngspice process: the deck with the kit's
+# fast models, the kit's buffers and the extracted cells, and its slew last.
+$(WRITE_FF)/%.log: bench/write_column.sp bench/write_column_pulses.inc \
+                   $(WRITE_FF_CELLS:%=build/extracted/%.spice)
+	@folder=$(WRITE_FF)/$*; rm -rf $$folder; mkdir -p $$folder; \
+	cp $(KIT_TECH)/ngspice/.spiceinit $$folder/; \
+	set -- ff $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) ff bcs; \
+	{ head -n 1 bench/write_column.sp; \
+	  $(call CORNER_HEADER); \
+	  echo ".include $(KIT_CELLS)"; \
+	  for cell in $(WRITE_FF_CELLS); do echo ".include $(CURDIR)/build/extracted/$$cell.spice"; done; \
+	  tail -n +2 bench/write_column.sp | sed -e 's|\$$ROOT|$(CURDIR)|' \
+	    -e 's|^\.end$$|.param slew=$(word 3,$(subst _, ,$*))\n.end|'; \
+	} > $$folder/run.sp; \
+	( cd $$folder && OMP_NUM_THREADS=1 ngspice -b run.sp 2>&1 ) > $@.part; \
+	mv $@.part $@
 
 # ------------------------------------------------------------------ tests ---
 
