@@ -367,16 +367,8 @@ WRITE_FF_POINTS := $(foreach vdd,1.08 1.20,$(foreach temp,25 125,$(foreach slew,
 WRITE_FF_CELLS  := CPFF_X1 CPFF_X2 CPLT_X1 FOOT_SLP
 KIT_CELLS       := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-write-ff: $(WRITE_FF_POINTS:%=$(WRITE_FF)/%.log)
-	@status=0; \
-	for log in $^; do \
-	  errors=$$(awk '$$1 == "write_errors" && $$2 == "=" && $$3 ~ /^[-+0-9.eE]+$$/ { print $$3 + 0 }' $$log); \
-	  echo "ff $$(basename $$log .log): write_errors $${errors:-missing}"; \
-	  if [ "$$errors" != 0 ] || grep -q '^Error' $$log; then \
-	    echo "$$log: a failed write, a missing figure or an ngspice error" >&2; status=1; \
-	  fi; \
-	done; \
-	exit $$status
+write-ff: $(WRITE_FF_POINTS:%=$(WRITE_FF)/%.log) | setup
+	$(PY) -m cestor.write_ff $^
 
 # Each point is one folder and one ngspice process: the deck with the kit's
 # fast models, the kit's buffers and the extracted cells, and its slew last.

@@ -17,7 +17,7 @@ Retention register writes with kit buffers, supply inductance and the footer sha
 .param liberty = 1
 .param load    = {pulse > 0 ? 23.4f : 2f}
 .param t_edge  = 1n
-.param t_stop  = {t_edge + 4 * period}
+.param t_stop  = {t_edge + 3 * period + 4.5n}
 
 * source edge at each buffer input
 .param ramp_in = 80p
@@ -41,7 +41,7 @@ Retention register writes with kit buffers, supply inductance and the footer sha
 .param hs_x2 = {pulse > 0 ? pw_x2 : high}
 .param hs_lt = {pulse > 0 ? pw_lt : high}
 
-* -------------------------------------------------------------- stimulus ---
+* --------------------------------------------------------------- stimulus ---
 
 * D changes 2.5 ns after each CLK fall: writes of 1, 0, 1 and 0, each from
 * the opposite stored value.
@@ -56,7 +56,7 @@ Vdin  d_in  0  pwl(0 {vdd}
 
 Vsupply vdd_board 0 {vdd}
 
-* -------------------------------------------------------------- CPFF_X1 ---
+* ---------------------------------------------------------------- CPFF_X1 ---
 
 * 0.5 Ohm and 1 nH on each supply
 Rdd_x1 vdd_board dp_x1 0.5
@@ -74,7 +74,7 @@ Xf_x1  dd_x1 vg_x1 dd_x1 ss_x1 FOOT_SLP m={foot_share}
 Cq_x1  q_x1 ss_x1 {load}
 .ic v(xr_x1.s)=0 v(xr_x1.sb)={vdd}
 
-* -------------------------------------------------------------- CPFF_X2 ---
+* ---------------------------------------------------------------- CPFF_X2 ---
 
 Rdd_x2 vdd_board dp_x2 0.5
 Ldd_x2 dp_x2     dd_x2 1n
@@ -91,7 +91,7 @@ Xf_x2  dd_x2 vg_x2 dd_x2 ss_x2 FOOT_SLP m={foot_share}
 Cq_x2  q_x2 ss_x2 {load}
 .ic v(xr_x2.s)=0 v(xr_x2.sb)={vdd}
 
-* -------------------------------------------------------------- CPLT_X1 ---
+* ---------------------------------------------------------------- CPLT_X1 ---
 
 Rdd_lt vdd_board dp_lt 0.5
 Ldd_lt dp_lt     dd_lt 1n
@@ -108,7 +108,7 @@ Xf_lt  dd_lt vg_lt dd_lt ss_lt FOOT_SLP m={foot_share}
 Cq_lt  q_lt ss_lt {load}
 .ic v(xr_lt.s)=0 v(xr_lt.sb)={vdd}
 
-* -------------------------------------------------------------- analysis ---
+* --------------------------------------------------------------- analysis ---
 
 .tran 10p {t_stop} 0 200p
 
@@ -122,7 +122,7 @@ Cq_lt  q_lt ss_lt {load}
 .csparam pw_x2  = {pw_x2}
 .csparam pw_lt  = {pw_lt}
 
-* --------------------------------------------------------------- figures ---
+* ---------------------------------------------------------------- figures ---
 
 .control
 set num_threads=1
@@ -130,7 +130,6 @@ set num_threads=1
 let p20  = 0.2 * supply
 let p80  = 0.8 * supply
 let half = 0.5 * supply
-let t_cal = t_edge + 0.6n + pulsed * pw_lt
 
 * Search the wire capacitance by secant steps on the first edge's slew, then
 * in pulse mode the source's high time by the pin's high time.
@@ -164,9 +163,12 @@ while step < 4
     let n_x2 = c_x2[step]
     let n_lt = c_lt[step]
   else
-    let n_x1 = c_x1[1] + (target - s_x1[1]) * (c_x1[1] - c_x1[0]) / (s_x1[1] - s_x1[0])
-    let n_x2 = c_x2[1] + (target - s_x2[1]) * (c_x2[1] - c_x2[0]) / (s_x2[1] - s_x2[0])
-    let n_lt = c_lt[1] + (target - s_lt[1]) * (c_lt[1] - c_lt[0]) / (s_lt[1] - s_lt[0])
+    let n_x1 = c_x1[1] + (target - s_x1[1]) * (c_x1[1] - c_x1[0]) / (s_x1[1] - s_x1[0] + 1e-18)
+    let n_x1 = n_x1 * (n_x1 gt 0)
+    let n_x2 = c_x2[1] + (target - s_x2[1]) * (c_x2[1] - c_x2[0]) / (s_x2[1] - s_x2[0] + 1e-18)
+    let n_x2 = n_x2 * (n_x2 gt 0)
+    let n_lt = c_lt[1] + (target - s_lt[1]) * (c_lt[1] - c_lt[0]) / (s_lt[1] - s_lt[0] + 1e-18)
+    let n_lt = n_lt * (n_lt gt 0)
     let c_x1[0] = c_x1[1]
     let c_x2[0] = c_x2[1]
     let c_lt[0] = c_lt[1]
@@ -249,8 +251,10 @@ let wire_ff_cpff_x2 = n_x2 * 1e15
 let wire_ff_cplt_x1 = n_lt * 1e15
 
 * Each pin must be within 3% of its slew, and in pulse mode within 2 ps of
-* its high time.
-let slew_misses = (abs(cs_x1 - target) gt 0.03 * target) + (abs(cs_x2 - target) gt 0.03 * target) + (abs(cs_lt - target) gt 0.03 * target)
+* its high time. Where the buffer alone is slower than the slew (GATE at ss
+* and 97 ps), the wire capacitance stays at zero and the slower edge is
+* taken.
+let slew_misses = ((cs_x1 lt 0.97 * target) or ((cs_x1 gt 1.03 * target) and (n_x1 gt 0))) + ((cs_x2 lt 0.97 * target) or ((cs_x2 gt 1.03 * target) and (n_x2 gt 0))) + ((cs_lt lt 0.97 * target) or ((cs_lt gt 1.03 * target) and (n_lt gt 0)))
 let pulse_misses = pulsed * ((abs(ch_x1 - pw_x1) gt 2p) + (abs(ch_x2 - pw_x2) gt 2p) + (abs(ch_lt - pw_lt) gt 2p))
 if slew_misses + pulse_misses > 0
   echo "Error: a CLK pin missed its slew or high time"

@@ -15,10 +15,10 @@ MN2 X2 CLK DB VBN sg13_lv_nmos m=1 w=1.26u l=0.13u ng=2
 MN4 SB CKP X2 VBN sg13_lv_nmos m=1 w=1.26u l=0.13u ng=2
 
 * clock delay I1, I2
-MPI1 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=0.75u l=0.26u ng=1
-MNI1 CLKB CLK VGND VSS sg13_lv_nmos m=1 w=0.5u l=0.26u ng=1
-MPI2 CLKD CLKB VDD VDD sg13_lv_pmos m=1 w=0.75u l=0.26u ng=1
-MNI2 CLKD CLKB VGND VSS sg13_lv_nmos m=1 w=0.5u l=0.26u ng=1
+MPI1 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=0.34u l=0.26u ng=1
+MNI1 CLKB CLK VGND VSS sg13_lv_nmos m=1 w=0.3u l=0.26u ng=1
+MPI2 CLKD CLKB VDD VDD sg13_lv_pmos m=1 w=0.34u l=0.26u ng=1
+MNI2 CLKD CLKB VGND VSS sg13_lv_nmos m=1 w=0.3u l=0.26u ng=1
 
 * I3, always on, hv pull-up on SC_FF
 MPA N5 CLKD VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1

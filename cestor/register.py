@@ -29,6 +29,7 @@ N_BOTTOM   = 0.50
 P_BOTTOM   = 2.10
 HV_P_ROOM  = (2.37, 3.01)
 RAISED_N_BOTTOM = 0.80
+RAISED_N_TOP    = 1.30
 HV_N_BOTTOM     = 0.77
 
 # lowest and highest y of each device row, and the devices in it
@@ -529,7 +530,8 @@ def build(register):
     else:
         nets, out = ["VGND", "GATE_B"], "GATE_B"
     g3_x0 = snap(i3_right + GROUP_SPACE)
-    i_n = cell.mos("n", g3_x0, RAISED_N_BOTTOM, i1n.um("w"), i1n.um("l"), len(nets) - 1, nets)
+    # a narrow I1 and I2 hang from the top of their row, clear of the CLK pad
+    i_n = cell.mos("n", g3_x0, snap(RAISED_N_TOP - i1n.um("w")), i1n.um("w"), i1n.um("l"), len(nets) - 1, nets)
     i_p = cell.mos("p", g3_x0, P_BOTTOM, i1p.um("w"), i1p.um("l"), len(nets) - 1,
                    [net if net != "VGND" else "VDD" for net in nets])
     i1_gate = i_n["gates"][-1]

@@ -36,8 +36,8 @@ fails there. The figures are defined as follows.
 +----------------------+---------------------------------------------------------------+
 | min_pulse_width      | least CLK pulse after which Q switches within 10% of its      |
 |                      | delay after a 6 ns pulse, with 1 fF on Q, worst of both bits, |
-|                      | and for the low pulse 25% more, as the CLK low-time sweep     |
-|                      | sets it                                                       |
+|                      | plus 25%, as the CLK low-time sweep sets it for the low pulse |
+|                      | and bench/write_column.sp for the high pulse                  |
 +----------------------+---------------------------------------------------------------+
 | hold of a level      | Q within 10% of the swing of its old level                    |
 +----------------------+---------------------------------------------------------------+
@@ -103,27 +103,27 @@ The figures at the tt corner are listed below.
 +======================================+============+============+=================+
 | Area (um2)                           | 94.35      | 96.16      | 48.99           |
 +--------------------------------------+------------+------------+-----------------+
-| CLK to Q rise (ps)                   | 223        | 203        | 260             |
+| CLK to Q rise (ps)                   | 215        | 192        | 260             |
 +--------------------------------------+------------+------------+-----------------+
-| CLK to Q fall (ps)                   | 226        | 216        | 247             |
+| CLK to Q fall (ps)                   | 224        | 213        | 247             |
 +--------------------------------------+------------+------------+-----------------+
-| Setup of D (ps)                      | 216        | 236        | 126             |
+| Setup of D (ps)                      | 208        | 226        | 126             |
 +--------------------------------------+------------+------------+-----------------+
-| Hold of D (ps)                       | 188        | 197        | -43             |
+| Hold of D (ps)                       | 191        | 199        | -43             |
 +--------------------------------------+------------+------------+-----------------+
-| CLK capacitance (fF)                 | 14.27      | 14.41      | 2.77            |
+| CLK capacitance (fF)                 | 12.64      | 12.79      | 2.77            |
 +--------------------------------------+------------+------------+-----------------+
-| CLK minimum low pulse (ps)           | 1761       | 1845       | 245             |
+| CLK minimum low pulse (ps)           | 1761       | 1820       | 245             |
 +--------------------------------------+------------+------------+-----------------+
-| Leakage, cell (pW)                   | 345        | 411        | 511             |
+| Leakage, cell (pW)                   | 289        | 355        | 511             |
 +--------------------------------------+------------+------------+-----------------+
-| Leakage over states (pW)             | 260 to 475 | 304 to 562 | 443 to 594      |
+| Leakage over states (pW)             | 219 to 405 | 263 to 492 | 443 to 594      |
 +--------------------------------------+------------+------------+-----------------+
-| Q energy, mean of rise and fall (fJ) | 25.8       | 29.4       | 25.6            |
+| Q energy, mean of rise and fall (fJ) | 24.6       | 28.2       | 25.6            |
 +--------------------------------------+------------+------------+-----------------+
-| CLK energy, rise plus fall (fJ)      | 32.2       | 32.6       | 31.0            |
+| CLK energy, rise plus fall (fJ)      | 27.5       | 27.8       | 31.0            |
 +--------------------------------------+------------+------------+-----------------+
-| Energy per toggle (fJ)               | 58.0       | 62.0       | 56.6            |
+| Energy per toggle (fJ)               | 52.1       | 56.0       | 56.6            |
 +--------------------------------------+------------+------------+-----------------+
 
 The figures at the ss corner are listed below.
@@ -133,32 +133,32 @@ The figures at the ss corner are listed below.
 +======================================+==============+==============+=================+
 | Area (um2)                           | 94.35        | 96.16        | 48.99           |
 +--------------------------------------+--------------+--------------+-----------------+
-| CLK to Q rise (ps)                   | 342          | 314          | 388             |
+| CLK to Q rise (ps)                   | 326          | 291          | 388             |
 +--------------------------------------+--------------+--------------+-----------------+
-| CLK to Q fall (ps)                   | 347          | 330          | 375             |
+| CLK to Q fall (ps)                   | 344          | 326          | 375             |
 +--------------------------------------+--------------+--------------+-----------------+
-| Setup of D (ps)                      | 425          | 455          | 207             |
+| Setup of D (ps)                      | 413          | 444          | 207             |
 +--------------------------------------+--------------+--------------+-----------------+
-| Hold of D (ps)                       | 242          | 256          | -58             |
+| Hold of D (ps)                       | 246          | 260          | -58             |
 +--------------------------------------+--------------+--------------+-----------------+
-| CLK capacitance (fF)                 | 13.96        | 14.11        | 2.59            |
+| CLK capacitance (fF)                 | 12.43        | 12.57        | 2.59            |
 +--------------------------------------+--------------+--------------+-----------------+
-| CLK minimum low pulse (ps)           | 2986         | 3133         | 315             |
+| CLK minimum low pulse (ps)           | 3013         | 3093         | 315             |
 +--------------------------------------+--------------+--------------+-----------------+
-| Leakage, cell (pW)                   | 2071         | 2399         | 2384            |
+| Leakage, cell (pW)                   | 1603         | 1931         | 2384            |
 +--------------------------------------+--------------+--------------+-----------------+
-| Leakage over states (pW)             | 1539 to 2694 | 1719 to 3171 | 2038 to 2901    |
+| Leakage over states (pW)             | 1068 to 2230 | 1248 to 2706 | 2038 to 2901    |
 +--------------------------------------+--------------+--------------+-----------------+
-| Q energy, mean of rise and fall (fJ) | 20.2         | 22.7         | 20.3            |
+| Q energy, mean of rise and fall (fJ) | 19.3         | 22.0         | 20.3            |
 +--------------------------------------+--------------+--------------+-----------------+
-| CLK energy, rise plus fall (fJ)      | 25.9         | 26.2         | 24.9            |
+| CLK energy, rise plus fall (fJ)      | 22.1         | 22.3         | 24.9            |
 +--------------------------------------+--------------+--------------+-----------------+
-| Energy per toggle (fJ)               | 46.1         | 48.8         | 45.3            |
+| Energy per toggle (fJ)               | 41.3         | 44.3         | 45.3            |
 +--------------------------------------+--------------+--------------+-----------------+
 
-At the write point CPFF_X1 is 8 to 14% faster from CLK to Q than the kit
-flip-flop and CPFF_X2 12 to 22% faster. The price is twice the area, five
-times the CLK capacitance and a hold time that is positive by about the
+At the write point CPFF_X1 is 8 to 17% faster from CLK to Q than the kit
+flip-flop and CPFF_X2 13 to 26% faster. The price is twice the area, four
+to five times the CLK capacitance and a hold time that is positive by about the
 length of the write pulse, so a short path into D can need a hold buffer.
 The minimum low time of CLK is set by the re-arm of CKP through MP1 (CLK
 low-time sweep of CPFF_X1, section 6) and is seven to ten times that of
@@ -170,7 +170,7 @@ not grow linearly along it. A check at tt with the extracted CPFF_X1, set
 up as the characteriser sets up a setup or hold point, found the 10% point
 of the setup of a falling D at about 140 ps and that of the hold of a
 rising D at about 168 ps with 97 ps slews, against 210 and 183 ps read
-from tables that then gave 210 and 183 ps (216 and 188 ps in the present
+from tables that then gave 210 and 183 ps (208 and 191 ps in the present
 files). At the grid node of 84 ps CLK slew and 18.6 ps D slew the same
 check gave about 170 ps of setup against 181 ps in the table. The tables
 are therefore pessimistic between their nodes, and most so for setup.
@@ -269,8 +269,8 @@ A ratio should therefore be taken from one source only.
 The CLK low-time sweep of CPFF_X1 (section 4 of that document) runs the
 write testbench's stimulus with 23.4 fF on Q, after a 5 ns high phase and
 with D moved 1 ns after the edge before, and judges pass or fail of the
-bit. Every write passes from 1.3 ns at tt and 2.1 ns at ss, and the sweep
-proposed a limit of that time plus 25%, 1.7 and 2.7 ns. The characteriser
+bit. Every write passes from 1.2 ns at tt and 1.9 ns at ss, and the sweep
+proposes a limit of that time plus 25%, 1.5 and 2.4 ns. The characteriser
 finds its own least low time, after which Q switches within 10% of its
 delay after a 6 ns low time, with 1 fF on Q and D long settled, and the
 Liberty's min_pulse_width (low) is that time plus the sweep's 25%. The
@@ -280,34 +280,17 @@ figures are compared below at a CLK slew of 97 ps.
 | Corner | Every write       | Sweep proposal  | Characteriser,    | Liberty, CPFF_X1  |
 |        | passes from (ns)  | (ns)            | CPFF_X1 (ns)      | (ns)              |
 +========+===================+=================+===================+===================+
-| tt     | 1.3               | 1.7             | 1.41              | 1.76              |
+| tt     | 1.2               | 1.5             | 1.41              | 1.76              |
 +--------+-------------------+-----------------+-------------------+-------------------+
-| ss     | 2.1               | 2.7             | 2.39              | 2.99              |
+| ss     | 1.9               | 2.4             | 2.41              | 3.01              |
 +--------+-------------------+-----------------+-------------------+-------------------+
 
-The characteriser's time lies between the sweep's write limit and its
+The characteriser's time lies above the sweep's write limit and near its
 proposal, because it asks for less push-out than a bare pass. The push-out
 that a low time allows depends on the load, which a min_pulse_width table
-cannot express. Check runs of the extracted CPFF_X1 with CLK high at the
-operating point and one low pulse of the characteriser's time, as the
-characteriser runs it, gave the clock-to-Q below, the write of 1 then the
-write of 0.
-
-+--------+-----------+------------+--------------------+--------------------+
-| Corner | Low (ns)  | Q load     | Clock-to-Q (ps)    | Over a 6 ns low    |
-+========+===========+============+====================+====================+
-| tt     | 1.41      | 1 fF       | 144.8 / 171.0      | +8.6% / +8.1%      |
-+--------+-----------+------------+--------------------+--------------------+
-| tt     | 1.41      | 23.4 fF    | 267.6 / 236.8      | +22% / +5.2%       |
-+--------+-----------+------------+--------------------+--------------------+
-| ss     | 2.39      | 1 fF       | 214.2 / 256.7      | +9.0% / +8.2%      |
-+--------+-----------+------------+--------------------+--------------------+
-| ss     | 2.39      | 23.4 fF    | 409.8 / 363.4      | +22% / +5.2%       |
-+--------+-----------+------------+--------------------+--------------------+
-
-With 23.4 fF on Q the write of 1 comes within 10% of its settled delay
-only from a low time of 1.5 to 1.6 ns at tt and 2.5 to 2.6 ns at ss, in
-these runs and in the sweep alike. The Liberty's 1.76 and 2.99 ns, with
-the 25% margin, lie above both, so a low phase that a timing tool accepts
-keeps the write of 1 within 10% at the write point's load too. The 100 MHz
+cannot express. In the sweep, with 23.4 fF on Q, the write of 1 comes within
+10% of the write testbench's clock-to-Q only from a low time of 1.4 ns at
+tt and 2.4 ns at ss. The Liberty's 1.76 and 3.01 ns, with the 25% margin,
+lie above both, so a low phase that a timing tool accepts keeps the write
+of 1 within 10% at the write point's load too. The 100 MHz
 accumulator clock, with a 5 ns low phase, is clear of every limit.

@@ -50,77 +50,77 @@ to 3 ns, and beyond 3 ns until three points in a row pass, up to 5 ns.
 3 Results
 =========
 
-The results below come from ``make clk-low`` on commit bf9397b, run on
-2026-12-20, with the logs in ``build/study/clk_low``. CKP is given at the
-edge of the write of 1, and at the edge of the write of 0 it differs by at
-most 3 mV. The write and clock-to-Q columns give the write of 0, then the
+The results below come from ``make clk-low`` on the tree of the commit that
+narrowed I1 and I2, run on 2026-12-21, with the logs in
+``build/study/clk_low``. CKP is given at the edge of the write of 1, and at
+the edge of the write of 0 it differs by at most 4 mV. The write and clock-to-Q columns give the write of 0, then the
 write of 1. Every failed write left the keeper at the full old bit, so no
 point is near the keeper's metastable state.
 
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
 | Low (ns) | CKP ss (V) | Writes ss   | Clock-to-Q ss (ps) | CKP tt (V) | Writes tt   | Clock-to-Q tt (ps) |
 +==========+============+=============+====================+============+=============+====================+
-| 0.3      | 0.027      | fail / fail | - / -              | 0.125      | fail / fail | - / -              |
+| 0.3      | 0.010      | fail / fail | - / -              | 0.107      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 0.4      | 0.080      | fail / fail | - / -              | 0.224      | fail / fail | - / -              |
+| 0.4      | 0.063      | fail / fail | - / -              | 0.206      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 0.5      | 0.134      | fail / fail | - / -              | 0.323      | fail / fail | - / -              |
+| 0.5      | 0.117      | fail / fail | - / -              | 0.305      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 0.6      | 0.188      | fail / fail | - / -              | 0.421      | fail / fail | - / -              |
+| 0.6      | 0.170      | fail / fail | - / -              | 0.403      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 0.7      | 0.241      | fail / fail | - / -              | 0.516      | fail / fail | - / -              |
+| 0.7      | 0.224      | fail / fail | - / -              | 0.499      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 0.8      | 0.295      | fail / fail | - / -              | 0.604      | fail / fail | - / -              |
+| 0.8      | 0.277      | fail / fail | - / -              | 0.588      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 0.9      | 0.348      | fail / fail | - / -              | 0.684      | fail / fail | - / -              |
+| 0.9      | 0.331      | fail / fail | - / -              | 0.670      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.0      | 0.402      | fail / fail | - / -              | 0.764      | fail / fail | - / -              |
+| 1.0      | 0.384      | fail / fail | - / -              | 0.749      | fail / fail | - / -              |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.1      | 0.454      | fail / fail | - / -              | 0.846      | pass / fail | 376 / -            |
+| 1.1      | 0.437      | fail / fail | - / -              | 0.831      | pass / fail | 297 / -            |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.2      | 0.504      | fail / fail | - / -              | 0.924      | pass / fail | 264 / -            |
+| 1.2      | 0.488      | fail / fail | - / -              | 0.910      | pass / pass | 263 / 319          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.3      | 0.552      | fail / fail | - / -              | 0.994      | pass / pass | 246 / 366          |
+| 1.3      | 0.537      | fail / fail | - / -              | 0.982      | pass / pass | 247 / 248          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.4      | 0.598      | fail / fail | - / -              | 1.054      | pass / pass | 237 / 268          |
+| 1.4      | 0.583      | fail / fail | - / -              | 1.043      | pass / pass | 237 / 230          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.5      | 0.641      | fail / fail | - / -              | 1.101      | pass / pass | 232 / 242          |
+| 1.5      | 0.627      | fail / fail | - / -              | 1.093      | pass / pass | 231 / 223          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.6      | 0.685      | fail / fail | - / -              | 1.137      | pass / pass | 229 / 231          |
+| 1.6      | 0.670      | fail / fail | - / -              | 1.131      | pass / pass | 228 / 219          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.7      | 0.729      | fail / fail | - / -              | 1.162      | pass / pass | 227 / 226          |
+| 1.7      | 0.715      | fail / fail | - / -              | 1.158      | pass / pass | 226 / 216          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.8      | 0.773      | fail / fail | - / -              | 1.180      | pass / pass | 226 / 223          |
+| 1.8      | 0.759      | pass / fail | 514 / -            | 1.178      | pass / pass | 225 / 215          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 1.9      | 0.816      | pass / fail | 479 / -            | 1.193      | pass / pass | 226 / 222          |
+| 1.9      | 0.802      | pass / pass | 441 / 2681         | 1.191      | pass / pass | 224 / 214          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.0      | 0.857      | pass / fail | 415 / -            | 1.201      | pass / pass | 225 / 221          |
+| 2.0      | 0.844      | pass / pass | 413 / 531          | 1.200      | pass / pass | 223 / 214          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.1      | 0.894      | pass / pass | 391 / 1182         | 1.206      | pass / pass | 225 / 220          |
+| 2.1      | 0.882      | pass / pass | 394 / 414          | 1.205      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.2      | 0.929      | pass / pass | 378 / 561          | 1.210      | pass / pass | 225 / 220          |
+| 2.2      | 0.918      | pass / pass | 380 / 375          | 1.209      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.3      | 0.959      | pass / pass | 369 / 447          | 1.212      | pass / pass | 225 / 219          |
+| 2.3      | 0.950      | pass / pass | 370 / 357          | 1.212      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.4      | 0.985      | pass / pass | 362 / 401          | 1.214      | pass / pass | 225 / 219          |
+| 2.4      | 0.977      | pass / pass | 362 / 346          | 1.214      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.5      | 1.008      | pass / pass | 357 / 376          | 1.215      | pass / pass | 225 / 219          |
+| 2.5      | 1.001      | pass / pass | 357 / 339          | 1.215      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.6      | 1.027      | pass / pass | 354 / 362          | 1.216      | pass / pass | 225 / 219          |
+| 2.6      | 1.021      | pass / pass | 353 / 334          | 1.215      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.7      | 1.042      | pass / pass | 352 / 354          | 1.216      | pass / pass | 225 / 219          |
+| 2.7      | 1.037      | pass / pass | 350 / 331          | 1.216      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.8      | 1.054      | pass / pass | 350 / 348          | 1.216      | pass / pass | 225 / 219          |
+| 2.8      | 1.050      | pass / pass | 348 / 328          | 1.216      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 2.9      | 1.064      | pass / pass | 349 / 344          | 1.216      | pass / pass | 225 / 219          |
+| 2.9      | 1.061      | pass / pass | 346 / 327          | 1.216      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
-| 3.0      | 1.071      | pass / pass | 348 / 341          | 1.216      | pass / pass | 225 / 219          |
+| 3.0      | 1.069      | pass / pass | 345 / 325          | 1.216      | pass / pass | 223 / 213          |
 +----------+------------+-------------+--------------------+------------+-------------+--------------------+
 
-The write of 0 passes one or two steps before the write of 1 at both
-corners. Just past the limit the write of 1 is slow, with a clock-to-Q of
-1182 ps at ss and 366 ps at tt. It comes within 10% of the write testbench
-0.5 ns (ss) and 0.3 ns (tt) later.
+The write of 0 passes one step before the write of 1 at both corners.
+Just past the limit the write of 1 is slow, with a clock-to-Q of 2681 ps
+at ss and 319 ps at tt. It comes within 10% of the write testbench 0.5 ns
+(ss) and 0.2 ns (tt) later.
 
 4 Pulse-width limit
 ===================
@@ -130,7 +130,7 @@ The sweep proposes a min_pulse_width (low) on CLK of the write limit plus
 25%, rounded up to 0.1 ns. The margin covers the 0.1 ns step of the sweep
 and the slow writes just past the limit. The Liberty takes the same 25%
 over the characteriser's own limit, at which Q switches within 10% of its
-settled delay, and so carries 1.76 ns (tt) and 2.99 ns (ss) for CPFF_X1
+settled delay, and so carries 1.76 ns (tt) and 3.01 ns (ss) for CPFF_X1
 (Characterisation of CPFF_X1 and CPFF_X2 against the kit, section 6). At
 the proposed value the clock-to-Q is within 6% (ss) and 4% (tt) of that of
 the write testbench at 100 MHz. The limits of each corner are listed below.
@@ -140,12 +140,12 @@ the write testbench at 100 MHz. The limits of each corner are listed below.
 |        | (ns)        | VDD (ns)         | min_pulse_width | the proposed    | clock-to-Q      |
 |        |             |                  | low (ns)        | value (ps)      | (ps)            |
 +========+=============+==================+=================+=================+=================+
-| ss     | 2.1         | 2.41             | 2.7             | 352 / 354       | 345 / 334       |
+| ss     | 1.9         | 2.44             | 2.4             | 362 / 346       | 342 / 322       |
 +--------+-------------+------------------+-----------------+-----------------+-----------------+
-| tt     | 1.3         | 1.48             | 1.7             | 227 / 226       | 225 / 219       |
+| tt     | 1.2         | 1.50             | 1.5             | 231 / 223       | 223 / 213       |
 +--------+-------------+------------------+-----------------+-----------------+-----------------+
 
-The writes pass from a CKP of 0.83 VDD at both corners, before CKP
+The writes pass from a CKP of 0.74 VDD (ss) and 0.76 VDD (tt), before CKP
 reaches 90% of VDD. The sweep uses one clock slew, an ideal VGND and no
 mismatch.
 
@@ -173,16 +173,16 @@ The device table of the plan (section 2) gives an hv PMOS at full drive
 the 0.64/0.4 um of MP1, this is 5.5 uA at ss and 10.0 uA at tt. MPA
 (1.12 um lv PMOS) is about 25 times stronger and drops little. The charge
 to 90% of VDD takes C times 0.9 VDD over I, after the delay of I1 and I2.
-That delay is taken as two thirds of the write pulse of 221 ps (ss) and
-165 ps (tt), so 0.15 and 0.11 ns. The estimate is compared with the
-simulated re-arm time below.
+That delay is taken as two thirds of the write window of 350 ps (ss) and
+223 ps (tt) with a 97 ps edge (CPFF_X1, section 4), so 0.23 and 0.15 ns.
+The estimate is compared with the simulated re-arm time below.
 
 +--------+--------+-------------+-----------+----------------+------------------+
 | Corner | I (uA) | 0.9 VDD (V) | Hand (ns) | Simulated (ns) | Simulated / hand |
 +========+========+=============+===========+================+==================+
-| ss     | 5.5    | 0.97        | 2.51      | 2.41           | 0.96             |
+| ss     | 5.5    | 0.97        | 2.61      | 2.44           | 0.93             |
 +--------+--------+-------------+-----------+----------------+------------------+
-| tt     | 10.0   | 1.08        | 1.56      | 1.48           | 0.95             |
+| tt     | 10.0   | 1.08        | 1.61      | 1.50           | 0.93             |
 +--------+--------+-------------+-----------+----------------+------------------+
 
 The re-arm time is therefore set by MP1 charging about 13.5 fF, and it
@@ -194,6 +194,6 @@ three times too short.
 ===================
 
 The 100 MHz accumulator clock has a low phase of 5 ns at 50% duty. This is
-1.67 times the Liberty's 2.99 ns at ss and leaves 2.0 ns of margin, so the
+1.66 times the Liberty's 3.01 ns at ss and leaves 2.0 ns of margin, so the
 clock is met for any duty cycle down to 30% low. MP1 needs no resizing for
 the accumulator clock.

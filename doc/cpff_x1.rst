@@ -52,7 +52,7 @@ all fingers.
 +-------------------+-----------------+---------------+----------------+
 | pass gates N1-4   | MN1 to MN4      | lv, body VBN  | 1.26 / 0.13    |
 +-------------------+-----------------+---------------+----------------+
-| I1, I2            | MNI1, MPI1 ...  | lv            | 0.5, 0.75/0.26 |
+| I1, I2            | MNI1, MPI1 ...  | lv            | 0.3, 0.34/0.26 |
 +-------------------+-----------------+---------------+----------------+
 | I3                | MNA, MNB, MPA   | lv            | 0.74, 1.12/0.13|
 +-------------------+-----------------+---------------+----------------+
@@ -68,8 +68,9 @@ all fingers.
 +-------------------+-----------------+---------------+----------------+
 
 The pass gates, data inverter and keeper follow the plan's first sizing.
-I1 and I2 have 0.26 um gates so that the pulse outlasts the extracted
-wiring of the keeper nodes (section 4). P1-2 were added as the plan asks
+I1 and I2 are narrow devices with 0.26 um gates, so that the pass gates
+stay open long enough for a write from a kit buffer's CLK edge of up to
+150 ps with VGND on the footer share of a bit (section 4). P1-2 were added as the plan asks
 when the high keeper node misses 90% of VDD within 1 ns at ss, and they and
 MNQ were widened until the clock-to-Q met that of sg13g2_dfrbpq_1.
 
@@ -112,8 +113,8 @@ sg13g2_inv_1 as sg13_lv_pmos, with no pnp.
 4 Results
 =========
 
-The figures below are from ``signoff run signoff/cestor.toml`` on the
-extracted cell, bench/write.sp with the 100 MHz clock of the accumulator
+The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on 2026-12-21) on
+the extracted cell, bench/write.sp with the 100 MHz clock of the accumulator
 and 97 ps input slew, and bench/retention.sp with two bits on one FOOT_SLP.
 
 +-----------------------------+--------+--------+----------+
@@ -121,21 +122,21 @@ and 97 ps input slew, and bench/retention.sp with two bits on one FOOT_SLP.
 +=============================+========+========+==========+
 | write_errors                | 0      | 0      | 0        |
 +-----------------------------+--------+--------+----------+
-| restore_ns_cpff_x1          | 0.222  | 0.339  | 1.0 max  |
+| restore_ns_cpff_x1          | 0.225  | 0.330  | 1.0 max  |
 +-----------------------------+--------+--------+----------+
-| clk_q_ratio_cpff_x1         | 0.965  | 0.966  | 1.0 max  |
+| clk_q_ratio_cpff_x1         | 0.957  | 0.958  | 1.0 max  |
 +-----------------------------+--------+--------+----------+
 | readback_errors             | 0      | 0      | 0        |
 +-----------------------------+--------+--------+----------+
-| vgnd_sleep_ratio            | 0.889  | 0.910  | 0.5 min  |
+| vgnd_sleep_ratio            | 0.892  | 0.897  | 0.5 min  |
 +-----------------------------+--------+--------+----------+
-| vgnd_restore_ratio          | -0.001 | -0.001 | 0.1 max  |
+| vgnd_restore_ratio          | -0.001 | -0.002 | 0.1 max  |
 +-----------------------------+--------+--------+----------+
-| keeper_margin_ratio         | 0.931  | 0.937  | 0.5 min  |
+| keeper_margin_ratio         | 0.953  | 0.967  | 0.5 min  |
 +-----------------------------+--------+--------+----------+
-| vgnd_active_ratio           | 0.010  | 0.018  | 0.1 max  |
+| vgnd_active_ratio           | 0.009  | 0.017  | 0.1 max  |
 +-----------------------------+--------+--------+----------+
-| vgnd_bounce_ratio           | 0.031  | 0.043  | 0.1 max  |
+| vgnd_bounce_ratio           | 0.026  | 0.038  | 0.1 max  |
 +-----------------------------+--------+--------+----------+
 
 The faults keeper_source_on_vgnd and wait_removed are caught in the same
@@ -144,6 +145,24 @@ through retention_readback. With the keeper sources on VGND the keeper
 margin falls to -1.01 at both corners and both bits read back wrong. Without
 the wait VGND is at 1.01 VDD (tt) and 1.03 VDD (ss) when SC_FF falls, and
 both bits read back wrong.
+
+In the column's conditions (bench/write_column.sp, README section 4) every
+register writes at each of the twelve points of supply, temperature and
+CLK slew at tt, ss and ff, in 20 mismatch samples with a 150 ps edge, and
+with CLK high for the Liberty's min_pulse_width at 97 ps (201 ps at tt and
+259 ps at ss for CPFF_X1). The pass gates of CPFF_X1 stay open from the CLK
+edge to the fall of CKP for the times below, in ps, from the same signoff
+run and, at ff, from ``make write-ff``.
+
++--------------------+------------+-------------+
+| Corner             | 97 ps edge | 150 ps edge |
++====================+============+=============+
+| ff, 1.2 V, 25 C    | 187        | 194         |
++--------------------+------------+-------------+
+| tt, 1.2 V, 25 C    | 223        | 234         |
++--------------------+------------+-------------+
+| ss, 1.08 V, 125 C  | 350        | 368         |
++--------------------+------------+-------------+
 
 CKP re-arms through MP1 after CLK falls. In a run of the extracted cell at
 ss with a CLK low phase of 1.9 ns, CKP had reached only 0.82 V of 1.08 V at

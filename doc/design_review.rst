@@ -55,8 +55,8 @@ and stands in ``signoff/pending``.
      - medium
      - Target kept, per-part table and a study of the inner pass gates,
        footer width and tub area.
-     - bench/standby.sp (``doc/standby.rst``): CPFF_X1 404 pA a bit at
-       ss with D high and CLK low, 0.176 of the kit flip-flop. FOOT_SLP off
+     - bench/standby.sp (``doc/standby.rst``): CPFF_X1 400 pA a bit at
+       ss with D high and CLK low, 0.174 of the kit flip-flop. FOOT_SLP off
        leakage is 4.17 pA/um at ss (``foot_slp_leak`` row).
    * - B5
      - Kit-sized tables and 11-step searches need about 9,800 runs, over
@@ -86,7 +86,7 @@ and stands in ``signoff/pending``.
      - Margin window from the SC_FF rise to the first CLK edge after its
        fall, signed by the bit, and a start from ``.ic``.
      - ``signoff run``, bench/retention.sp on the extracted pair:
-       keeper_margin_ratio 0.931 (tt) and 0.937 (ss). Under the fault
+       keeper_margin_ratio 0.953 (tt) and 0.967 (ss). Under the fault
        keeper_source_on_vgnd it is -1.01 at both corners.
    * - O4
      - One 0.63 um finger per pass gate loses the write, and the CPFF_X2
@@ -96,8 +96,8 @@ and stands in ``signoff/pending``.
        bench/write.sp for every variant. CPFF_X2 has a single-stage driver
        of two fingers instead (C7, C9).
      - ``signoff run``, bench/write.sp on the extracted cells: the high
-       node reaches 90% of VDD in 0.222 ns (tt) and 0.339 ns (ss) in
-       CPFF_X1, with P1-2 (C1, C2), 0.269 and 0.423 ns in CPFF_X2, and
+       node reaches 90% of VDD in 0.225 ns (tt) and 0.330 ns (ss) in
+       CPFF_X1, with P1-2 (C1, C2), 0.274 and 0.412 ns in CPFF_X2, and
        0.577 and 0.933 ns from the GATE edge in CPLT_X1 (C8).
    * - O5
      - CKP re-arms through the hv MP1 in about 0.8 ns at ss, so a short CLK
@@ -105,10 +105,10 @@ and stands in ``signoff/pending``.
      - medium
      - min_pulse_width on CLK (low) and GATE (high), MP1 sized for 100 MHz.
      - ``make clk-low`` (``doc/clk_low_sweep.rst``): CKP re-arms in
-       2.41 ns at ss and 1.48 ns at tt, about three times the plan's
-       figure, and every write passes from a low phase of 2.1 ns (ss) and
-       1.3 ns (tt). The Liberty carries the characteriser's own limit
-       plus 25% (1.76 ns at tt, 2.99 ns at ss for CPFF_X1), and the
+       2.44 ns at ss and 1.50 ns at tt, about three times the plan's
+       figure, and every write passes from a low phase of 1.9 ns (ss) and
+       1.2 ns (tt). The Liberty carries the characteriser's own limit
+       plus 25% (1.76 ns at tt, 3.01 ns at ss for CPFF_X1), and the
        min_pulse_width items of signoff's arcs check pass.
    * - L2
      - Without the wake wait only Q read before VGND settles shows the
@@ -203,8 +203,8 @@ into the part's row here and into ``signoff/pending``.
        edge until Q settles) and ``retention_tri_vgnd_active`` and
        ``retention_tri_vgnd_restore`` at the same limits. The column
        variant loads all 16 Q outputs with 10 fF.
-     - ``signoff run``: retention_vgnd_bounce 0.031 (tt) and 0.043 (ss),
-       retention_tri_vgnd_active 0.010 and 0.017, retention_tri_vgnd_restore
+     - ``signoff run``: retention_vgnd_bounce 0.026 (tt) and 0.038 (ss),
+       retention_tri_vgnd_active 0.009 and 0.017, retention_tri_vgnd_restore
        under 0.001. The column variant: not yet run
        (``plan:bench:column_retention``).
 
@@ -363,11 +363,12 @@ otherwise.
        to the hv keeper, and the extracted write of 1 failed at ss.
      - high
      - Keeper and Q driver next to the tub, S on Metal1 and SB on Metal1
-       and poly (3.0 and 4.5 fF). I1 and I2 with 0.26 um gates, for a
-       pulse of 165 ps (tt) and 221 ps (ss), CLK at VDD/2 to CKP at VDD/2. P1-2 added, as the plan
-       asks when the restore misses 1 ns.
-     - write_errors and write_restore_cpff_x1 rows: 0 errors, 0.222 ns (tt)
-       and 0.339 ns (ss).
+       and poly (3.0 and 4.5 fF). I1 and I2 with 0.26 um gates, which
+       with the widths of C13 hold the pass gates open 223 ps (tt) and
+       350 ps (ss) from a kit buffer's 97 ps edge, CLK at VDD/2 to CKP at
+       VDD/2. P1-2 added, as the plan asks when the restore misses 1 ns.
+     - write_errors and write_restore_cpff_x1 rows: 0 errors, 0.225 ns (tt)
+       and 0.330 ns (ss).
    * - C2
      - P1-2 at 0.3 um with the 0.74 um MNQ gave a clock-to-Q of 1.03 (tt)
        and 1.07 (ss) times that of sg13g2_dfrbpq_1 at 100 MHz. Wider P1-2
@@ -377,7 +378,7 @@ otherwise.
      - P1-2 at 0.4 um and MNQ at 0.94 um. One of P1-2 is off in sleep and
        leaks; by the device survey's per-um figures about 17 pA (tt) and
        156 pA (ss) a bit.
-     - write_clk_q_cpff_x1 row: 0.965 (tt) and 0.966 (ss). Leakage:
+     - write_clk_q_cpff_x1 row: 0.957 (tt) and 0.958 (ss). Leakage:
        bench/standby.sp gives P1-2 23.3 pA (tt) and 146 pA (ss) a bit,
        with D high and CLK low.
    * - C3
@@ -388,10 +389,9 @@ otherwise.
      - bench/write.sp uses the accumulator's 100 MHz clock, after whose
        4.9 ns low phase CKP is at 1.09 V. The min_pulse_width comes from
        the sweep.
-     - ``make clk-low``: write limit 2.1 ns (ss) and 1.3 ns (tt), so a
-       min_pulse_width (low) of 2.7 and 1.7 ns, carried by the Liberty
-       (``cestor:liberty:run``). The 5 ns low phase of the 100 MHz clock is
-       1.85 times the ss value.
+     - ``make clk-low``: write limit 1.9 ns (ss) and 1.2 ns (tt). The
+       Liberty carries 3.01 and 1.76 ns for CPFF_X1, and the 5 ns low
+       phase of the 100 MHz clock is 1.66 times the ss value.
    * - C4
      - Five footer time constants with C from the extracted netlists fall
        10 to 12 times short of the simulated wake discharge, because the
@@ -442,8 +442,8 @@ the change to CPFF_X2's driver added C9 to C11. The figures are from
      - high
      - One inverter on SB with two fingers (2.24/1.88 um). SB carries twice
        CPFF_X1's load, which the restoring P1-2 now absorb.
-     - write_clk_q_cpff_x2 and write_restore_cpff_x2 rows: 0.919 (tt) and
-       0.922 (ss), 0.269 and 0.423 ns.
+     - write_clk_q_cpff_x2 and write_restore_cpff_x2 rows: 0.912 (tt) and
+       0.909 (ss), 0.274 and 0.412 ns.
    * - C8
      - In the latch CKP must rise after GATE rises, through the hv MP1.
        With one 0.64 um finger the high keeper node reached 90% of VDD
@@ -490,6 +490,12 @@ the change to CPFF_X2's driver added C9 to C11. The figures are from
      - low
      - The template lets CLK or GATE take track 5, and no other net.
      - ``tests/test_template.py``.
+   * - C13
+     - With a kit buffer's CLK edge and VGND on the footer share, the
+       window closed before the keeper turned.
+     - high
+     - I1 and I2 at 0.3/0.34 um; high pulses plus 25%.
+     - ``write_column_*`` rows, ``make write-ff``.
 
 7 FOOT_TRI
 ==========
@@ -717,8 +723,8 @@ the extracted cells (16:02 UTC on 2026-12-20) unless a row says otherwise.
      - ``foot_tri_vgnd_active`` is removed. ``retention_tri_vgnd_bounce``
        takes the highest VGND from each CLK edge until Q settles, every Q
        falling into 10 fF, as ``retention_vgnd_bounce`` does for FOOT_SLP.
-     - ``retention_tri_vgnd_bounce``: 0.032 at tt and 0.045 at ss, against
-       0.010 and 0.019 at the edges.
+     - ``retention_tri_vgnd_bounce``: 0.026 at tt and 0.038 at ss, against
+       0.009 and 0.017 at the edges.
    * - P3
      - An operating point in sleep from scratch puts the keepers at their
        metastable point (1.6 uA for a CPFF_X1 bit at tt).

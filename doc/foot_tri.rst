@@ -94,8 +94,8 @@ section 7, T5).
 4 Results
 =========
 
-The figures below are from ``signoff run signoff/cestor.toml`` on the
-extracted cells. bench/foot_tri.sp takes the mode levels from one DC sweep
+The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on 2026-12-21) on
+the extracted cells. bench/foot_tri.sp takes the mode levels from one DC sweep
 from active through sleep to drowsy, with two CPFF_X1 on VGND, because an
 operating point found in sleep from scratch settles at the keepers'
 metastable point. bench/retention_tri.sp holds two CPFF_X1 bits through
@@ -105,11 +105,11 @@ sleep, with 1 nH and 0.5 Ohm on each supply.
 +-----------------------------+--------+--------+--------------+
 | Figure                      | tt     | ss     | Limit        |
 +=============================+========+========+==============+
-| foot_tri.vgnd_sleep_ratio   | 0.876  | 0.906  | 0.5 min      |
+| foot_tri.vgnd_sleep_ratio   | 0.867  | 0.876  | 0.5 min      |
 +-----------------------------+--------+--------+--------------+
-| foot_tri.vgnd_drowsy_ratio  | 0.158  | 0.112  | 0.05 to 0.4  |
+| foot_tri.vgnd_drowsy_ratio  | 0.152  | 0.098  | 0.05 to 0.4  |
 +-----------------------------+--------+--------+--------------+
-| foot_tri.vgnd_mode_gap_ratio| 0.718  | 0.794  | 0.3 min      |
+| foot_tri.vgnd_mode_gap_ratio| 0.715  | 0.777  | 0.3 min      |
 +-----------------------------+--------+--------+--------------+
 | foot_tri.ron_limit_kohm_um  | 5.13   | 11.28  | 11.8 max     |
 +-----------------------------+--------+--------+--------------+
@@ -117,17 +117,17 @@ sleep, with 1 nH and 0.5 Ohm on each supply.
 +-----------------------------+--------+--------+--------------+
 | readback_errors             | 0      | 0      | 0            |
 +-----------------------------+--------+--------+--------------+
-| vgnd_sleep_ratio            | 0.889  | 0.909  | 0.5 min      |
+| vgnd_sleep_ratio            | 0.892  | 0.896  | 0.5 min      |
 +-----------------------------+--------+--------+--------------+
-| vgnd_drowsy_ratio           | 0.169  | 0.131  | 0.05 to 0.4  |
+| vgnd_drowsy_ratio           | 0.174  | 0.139  | 0.05 to 0.4  |
 +-----------------------------+--------+--------+--------------+
-| vgnd_mode_gap_ratio         | 0.720  | 0.778  | 0.3 min      |
+| vgnd_mode_gap_ratio         | 0.717  | 0.757  | 0.3 min      |
 +-----------------------------+--------+--------+--------------+
-| keeper_margin_ratio         | 0.931  | 0.937  | 0.5 min      |
+| keeper_margin_ratio         | 0.973  | 0.967  | 0.5 min      |
 +-----------------------------+--------+--------+--------------+
-| vgnd_active_ratio           | 0.010  | 0.017  | 0.1 max      |
+| vgnd_active_ratio           | 0.009  | 0.017  | 0.1 max      |
 +-----------------------------+--------+--------+--------------+
-| vgnd_restore_ratio          | -0.000 | -0.001 | 0.1 max      |
+| vgnd_restore_ratio          | -0.001 | -0.001 | 0.1 max      |
 +-----------------------------+--------+--------+--------------+
 
 In the retention bench VGND comes within 5% of its sleep level in 0.88 ms

@@ -102,8 +102,8 @@ the slice under rows of sg13g2_inv_1 as sg13_lv_pmos, with no pnp.
 4 Results
 =========
 
-The figures below are from ``signoff sim signoff/cestor.toml write --corner
-tt,ss`` on the extracted cells, bench/write.sp with the 100 MHz clock of the
+The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on 2026-12-21) on
+the extracted cells, bench/write.sp with the 100 MHz clock of the
 accumulator, 97 ps input slew and 23.4 fF on Q. The latch takes the same
 clock as GATE, and its D changes while GATE is low.
 
@@ -112,14 +112,20 @@ clock as GATE, and its D changes while GATE is low.
 +=============================+========+========+==========+
 | write_errors (all variants) | 0      | 0      | 0        |
 +-----------------------------+--------+--------+----------+
-| restore_ns_cpff_x2          | 0.269  | 0.423  | 1.0 max  |
+| restore_ns_cpff_x2          | 0.274  | 0.412  | 1.0 max  |
 +-----------------------------+--------+--------+----------+
-| clk_q_ratio_cpff_x2         | 0.919  | 0.922  | 1.0 max  |
+| clk_q_ratio_cpff_x2         | 0.912  | 0.909  | 1.0 max  |
 +-----------------------------+--------+--------+----------+
 | restore_ns_cplt_x1          | 0.577  | 0.933  | 1.0 max  |
 +-----------------------------+--------+--------+----------+
 
 The latch's restore time runs from the GATE edge, so it holds the rise of
 CKP through MP1. Its GATE-to-Q is 577 and 585 ps (rise and fall) at tt and
-932 and 951 ps at ss, against a CLK-to-Q of 199 and 215 ps (tt) and 303 and
-328 ps (ss) for CPFF_X2.
+932 and 951 ps at ss, against a CLK-to-Q of 191 and 213 ps (tt) and 287 and
+325 ps (ss) for CPFF_X2.
+
+In the column's conditions (bench/write_column.sp) both variants write at
+every point that CPFF_X1 writes at (CPFF_X1, section 4), also with CLK or
+GATE high for the Liberty's min_pulse_width at 97 ps: 214 and 291 ps for
+CPFF_X2 and 638 and 1005 ps for CPLT_X1 (tt and ss). With a 5 ns CLK high
+phase the window of CPFF_X2 is that of CPFF_X1 within 1 ps.

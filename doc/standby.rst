@@ -77,23 +77,22 @@ costs it 5.0% at tt and 2.3% at ss.
 +--------+-------------+-----------------------------------------------------+
 
 The retention benches hold both D inputs high and CLK low through every
-sleep, and their rows pass (``retention``, ``retention_tri``). No device was
-changed.
+sleep, and their rows pass (``retention``, ``retention_tri``).
 
 3 Results
 =========
 
 The tables below are written by ``make standby`` from the signoff run that
-made them (``signoff run signoff/cestor.toml`` at 16:02 UTC on 2026-12-20,
-on the tree of the commit that added this page). The first gives each pair of levels, the
+made them (``signoff run signoff/cestor.toml`` at 01:12 UTC on 2026-12-21,
+on the tree of the commit that narrowed I1 and I2). The first gives each pair of levels, the
 others the chosen pair.
 
 .. include:: standby_tables.rst
 
-Every register misses the 5% row at both corners, by a factor of 4.6 to 5.4
+Every register misses the 5% row at both corners, by a factor of 4.1 to 5.2
 at tt and 3.5 to 3.8 at ss, and stays in ``signoff/pending`` with its
-figure. At tt the largest parts of CPFF_X1 are I3 with the SC_FF gate, P1-2,
-the clock chain and the Q driver, each 16 to 27 pA. At ss P1-2 and the tub
+figure. At tt the largest parts of CPFF_X1 are I3 with the SC_FF gate, P1-2
+and the Q driver, each 16 to 27 pA. At ss P1-2 and the tub
 diode are 61% of the bit, and the footer share and the pass gates most of
 the rest. The next register
 revision works on these parts in recorded attempts (``plan:study:standby_attempts``).

@@ -66,8 +66,8 @@ MACRO CPFF_X1
     USE POWER ;
     PORT
       LAYER Metal1 ;
+        RECT 21.61 2.14 21.77 3.56 ;
         RECT 10.81 2.17 10.97 3.56 ;
-        RECT 21.61 2.175 21.77 3.56 ;
         RECT 22.95 2.175 23.11 3.56 ;
         RECT 23.97 2.175 24.13 3.56 ;
         RECT 16.62 2.19 16.78 3.56 ;
@@ -105,20 +105,20 @@ MACRO CPFF_X1
       RECT 12.99 0.79 13.15 1.78 ;
       RECT 14.55 0.79 14.71 1.42 ;
       RECT 16.595 0.825 16.805 1.115 ;
-      RECT 21.585 0.825 21.795 1.115 ;
+      RECT 21.585 0.825 21.795 0.84 ;
       RECT 22.925 0.825 23.135 1.115 ;
       RECT 23.945 0.825 24.155 1.115 ;
       RECT 0.575 0.835 0.865 1.02 ;
-      RECT 21.51 0.84 21.585 1.1 ;
-      RECT 21.795 0.84 21.87 1.1 ;
+      RECT 21.51 0.84 21.87 1.1 ;
       RECT 0.865 0.86 4.425 1.02 ;
       RECT 4.425 0.86 4.57 1.075 ;
       RECT 4.57 0.865 4.715 1.075 ;
-      RECT 20.97 0.92 21.13 2.775 ;
-      RECT 22.25 0.92 22.41 2.775 ;
       RECT 0.575 1.02 0.865 1.045 ;
+      RECT 20.97 1.02 21.13 2.4 ;
+      RECT 22.25 1.02 22.41 2.4 ;
+      RECT 21.585 1.1 21.795 1.115 ;
       RECT 16.62 1.115 16.78 1.27 ;
-      RECT 21.61 1.115 21.77 1.18 ;
+      RECT 21.61 1.115 21.77 1.28 ;
       RECT 8.91 1.2 9.07 1.46 ;
       RECT 13.33 1.2 13.49 1.25 ;
       RECT 13.33 1.25 14.55 1.41 ;

@@ -66,8 +66,8 @@ MACRO CPFF_X2
     USE POWER ;
     PORT
       LAYER Metal1 ;
+        RECT 22.12 2.14 22.28 3.56 ;
         RECT 10.81 2.17 10.97 3.56 ;
-        RECT 22.12 2.175 22.28 3.56 ;
         RECT 23.46 2.175 23.62 3.56 ;
         RECT 24.48 2.175 24.64 3.56 ;
         RECT 16.62 2.19 16.78 3.56 ;
@@ -108,21 +108,21 @@ MACRO CPFF_X2
       RECT 14.55 0.79 14.71 1.42 ;
       RECT 16.595 0.825 16.805 1.115 ;
       RECT 17.615 0.825 17.825 1.115 ;
-      RECT 22.095 0.825 22.305 1.115 ;
+      RECT 22.095 0.825 22.305 0.84 ;
       RECT 23.435 0.825 23.645 1.115 ;
       RECT 24.455 0.825 24.665 1.115 ;
       RECT 0.575 0.835 0.865 1.02 ;
-      RECT 22.02 0.84 22.095 1.1 ;
-      RECT 22.305 0.84 22.38 1.1 ;
+      RECT 22.02 0.84 22.38 1.1 ;
       RECT 0.865 0.86 4.425 1.02 ;
       RECT 4.425 0.86 4.57 1.075 ;
       RECT 4.57 0.865 4.715 1.075 ;
-      RECT 21.48 0.92 21.64 2.775 ;
-      RECT 22.76 0.92 22.92 2.775 ;
       RECT 0.575 1.02 0.865 1.045 ;
+      RECT 21.48 1.02 21.64 2.4 ;
+      RECT 22.76 1.02 22.92 2.4 ;
+      RECT 22.095 1.1 22.305 1.115 ;
       RECT 16.62 1.115 16.78 1.27 ;
       RECT 17.64 1.115 17.8 1.27 ;
-      RECT 22.12 1.115 22.28 1.18 ;
+      RECT 22.12 1.115 22.28 1.28 ;
       RECT 8.91 1.2 9.07 1.46 ;
       RECT 13.33 1.2 13.49 1.25 ;
       RECT 13.33 1.25 14.55 1.41 ;

@@ -50,24 +50,24 @@ library (cestor_ss) {
       "0.001, 0.02, 0.039, 0.0519, 0.0648, 0.108, 0.3" \
     );
   }
-  lu_table_template (input_5x7_1) {
+  lu_table_template (input_5x6_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.0186, 0.0576, 0.0966, 0.1233, 0.15" \
     );
     index_2 ( \
-      "0.001, 0.0105, 0.02, 0.039, 0.0648, 0.108, 0.3" \
+      "0.001, 0.02, 0.039, 0.0648, 0.108, 0.3" \
     );
   }
-  power_lut_template (energy_input_5x7_1) {
+  power_lut_template (energy_input_5x6_1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.0186, 0.0576, 0.0966, 0.1233, 0.15" \
     );
     index_2 ( \
-      "0.001, 0.0105, 0.02, 0.039, 0.0648, 0.108, 0.3" \
+      "0.001, 0.02, 0.039, 0.0648, 0.108, 0.3" \
     );
   }
   lu_table_template (related_3x3_1) {
@@ -84,26 +84,6 @@ library (cestor_ss) {
     variable_1 : related_pin_transition;
     index_1 ( \
       "0.0186, 0.0843, 0.15" \
-    );
-  }
-  lu_table_template (input_6x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ( \
-      "0.0186, 0.0576, 0.0966, 0.1233, 0.13665, 0.15" \
-    );
-    index_2 ( \
-      "0.001, 0.0105, 0.02, 0.039, 0.0648, 0.108, 0.3" \
-    );
-  }
-  power_lut_template (energy_input_6x7_1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ( \
-      "0.0186, 0.0576, 0.0966, 0.1233, 0.13665, 0.15" \
-    );
-    index_2 ( \
-      "0.001, 0.0105, 0.02, 0.039, 0.0648, 0.108, 0.3" \
     );
   }
   lu_table_template (input_5x5_1) {
@@ -404,7 +384,7 @@ library (cestor_ss) {
     area : 94.3488;
     retention_cell : "cpff";
     dont_use : true;
-    cell_leakage_power : 2070.62;
+    cell_leakage_power : 1603.14;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -424,82 +404,82 @@ library (cestor_ss) {
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&!Q";
-      value : 1984.08;
+      value : 1513.53;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&Q";
-      value : 2071.1;
+      value : 1600.55;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&!Q";
-      value : 1734.78;
+      value : 1264.25;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&Q";
-      value : 1538.74;
+      value : 1068.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&!Q";
-      value : 2018.76;
+      value : 1554.34;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&Q";
-      value : 2105.78;
+      value : 1641.36;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&!Q";
-      value : 1717.71;
+      value : 1253.28;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&Q";
-      value : 1804.73;
+      value : 1340.31;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&!Q";
-      value : 2639.76;
+      value : 2169.21;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&Q";
-      value : 2162.89;
+      value : 1692.35;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&!Q";
-      value : 2259.23;
+      value : 1788.69;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&Q";
-      value : 1913.4;
+      value : 1442.86;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&!Q";
-      value : 2694.22;
+      value : 2229.79;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&Q";
-      value : 2196.34;
+      value : 1731.91;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&!Q";
-      value : 2393.16;
+      value : 1928.74;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&Q";
-      value : 1895.29;
+      value : 1430.85;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -510,18 +490,18 @@ library (cestor_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VGND;
-      capacitance : 0.0162011;
-      rise_capacitance : 0.0162067;
-      fall_capacitance : 0.0161954;
+      capacitance : 0.0161956;
+      rise_capacitance : 0.0162018;
+      fall_capacitance : 0.0161894;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "-0.00474389" \
+            "-0.0047459" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0180144" \
+            "0.0180157" \
           );
         }
       }
@@ -530,16 +510,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0440625, 0.740056, 1.56072", \
-            "0.0115625, 0.679431, 1.45842", \
-            "-0.01625, 0.628181, 1.3905" \
+            "0.0448438, 0.738114, 1.55739", \
+            "0.0123438, 0.677489, 1.45532", \
+            "-0.0154687, 0.621552, 1.36936" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.501094, 0.947699, 1.89058", \
-            "0.412344, 0.911237, 1.86013", \
-            "0.314219, 0.882066, 1.81863" \
+            "0.497969, 0.944554, 1.88742", \
+            "0.399844, 0.90823, 1.85703", \
+            "0.297031, 0.873495, 1.8156" \
           );
         }
       }
@@ -548,16 +528,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.149531, 1.0493, 2.00537", \
-            "0.177969, 1.07397, 2.0229", \
-            "0.211094, 1.0924, 2.04054" \
+            "0.16125, 1.04957, 1.99309", \
+            "0.185, 1.06769, 2.01055", \
+            "0.213438, 1.08604, 2.02811" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.141719, 0.931069, 1.78016", \
-            "0.170156, 0.92443, 1.72953", \
-            "0.198594, 0.92943, 1.71291" \
+            "0.165156, 0.933206, 1.78215", \
+            "0.193594, 0.920709, 1.73146", \
+            "0.217344, 0.9142, 1.68235" \
           );
         }
       }
@@ -567,19 +547,19 @@ library (cestor_ss) {
       related_power_pin : VDD;
       related_ground_pin : VGND;
       clock : true;
-      capacitance : 0.0139625;
-      rise_capacitance : 0.0139662;
-      fall_capacitance : 0.0139588;
+      capacitance : 0.0124256;
+      rise_capacitance : 0.0124267;
+      fall_capacitance : 0.0124244;
       max_transition : 0.15;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.00556068" \
+            "0.00453664" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.020321" \
+            "0.0175168" \
           );
         }
       }
@@ -588,12 +568,12 @@ library (cestor_ss) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.141602, 0.200089, 0.256651" \
+            "0.177002, 0.244251, 0.320814" \
           );
         }
         fall_constraint (related_3_2) {
           values ( \
-            "3.07228, 3.00172, 2.95169" \
+            "3.10143, 3.03014, 2.9417" \
           );
         }
       }
@@ -603,18 +583,18 @@ library (cestor_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       retention_pin (save_restore, 0);
-      capacitance : 0.00888125;
-      rise_capacitance : 0.00888342;
-      fall_capacitance : 0.00887907;
+      capacitance : 0.008882;
+      rise_capacitance : 0.00888364;
+      fall_capacitance : 0.00888036;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.00030811" \
+            "0.000308792" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0146414" \
+            "0.0146408" \
           );
         }
       }
@@ -623,16 +603,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.011875, 0.125814, 0.0795141", \
-            "-0.044375, 0.0980016, 0.0470141", \
-            "-0.076875, 0.0701891, 0.0192016" \
+            "-0.011875, 0.131261, 0.0985781", \
+            "-0.044375, 0.103448, 0.0660781", \
+            "-0.076875, 0.0803234, 0.0429531" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "2.67805, 3.08612, 3.74474", \
-            "2.58262, 2.99467, 3.65612", \
-            "2.52305, 2.94352, 3.59257" \
+            "2.66242, 3.07896, 3.73885", \
+            "2.56758, 3.00699, 3.65038", \
+            "2.4763, 2.89922, 3.56412" \
           );
         }
       }
@@ -641,16 +621,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0909375, 0.0251281, 0.193534", \
-            "0.119375, 0.0441906, 0.203222", \
-            "0.143125, 0.0679406, 0.217597" \
+            "0.0909375, 0.0169578, 0.185364", \
+            "0.119375, 0.0360203, 0.185677", \
+            "0.143125, 0.0550828, 0.195364" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-2.01665, -2.4365, -3.09602", \
-            "-1.98644, -2.41628, -3.07167", \
-            "-1.96902, -2.39617, -3.04747" \
+            "-1.89663, -2.32738, -2.98689", \
+            "-1.87977, -2.30783, -2.96323", \
+            "-1.86302, -2.28841, -2.93971" \
           );
         }
       }
@@ -665,61 +645,61 @@ library (cestor_ss) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (input_5x7_1) {
+        cell_rise (input_5x6_1) {
           values ( \
-            "0.167487, 0.231201, 0.286331, 0.399902, 0.544859, 0.764259, 1.63208", \
-            "0.183405, 0.247533, 0.303666, 0.419407, 0.566354, 0.786952, 1.65565", \
-            "0.199596, 0.264166, 0.321071, 0.439151, 0.587516, 0.809667, 1.67977", \
-            "0.210829, 0.275815, 0.333611, 0.45371, 0.603932, 0.827489, 1.6988", \
-            "0.222232, 0.287831, 0.34695, 0.470109, 0.622732, 0.848185, 1.72128" \
+            "0.167866, 0.277899, 0.364859, 0.481027, 0.674898, 1.51754", \
+            "0.183803, 0.293829, 0.381154, 0.497979, 0.692186, 1.53557", \
+            "0.199939, 0.310038, 0.397676, 0.515219, 0.710197, 1.55427", \
+            "0.211173, 0.321242, 0.409243, 0.527454, 0.723156, 1.56772", \
+            "0.222636, 0.332601, 0.421153, 0.540151, 0.736593, 1.58184" \
           );
         }
-        rise_transition (input_5x7_1) {
+        rise_transition (input_5x6_1) {
           values ( \
-            "0.0436756, 0.110591, 0.191048, 0.346638, 0.528777, 0.798464, 1.94583", \
-            "0.0438659, 0.112041, 0.194809, 0.351039, 0.53291, 0.801198, 1.94671", \
-            "0.0439635, 0.113413, 0.198339, 0.355985, 0.538741, 0.80565, 1.94834", \
-            "0.0440529, 0.11491, 0.201358, 0.361085, 0.544263, 0.809675, 1.94971", \
-            "0.0442134, 0.117101, 0.206083, 0.369284, 0.551621, 0.81544, 1.95188" \
+            "0.0441354, 0.156186, 0.275381, 0.442335, 0.718378, 1.9151", \
+            "0.0441594, 0.156536, 0.276538, 0.443126, 0.71854, 1.9138", \
+            "0.0442715, 0.156929, 0.277881, 0.445711, 0.721254, 1.91607", \
+            "0.0441177, 0.157223, 0.278995, 0.447413, 0.723796, 1.91699", \
+            "0.0444631, 0.15784, 0.280677, 0.449455, 0.726307, 1.9174" \
           );
         }
-        cell_fall (input_5x7_1) {
+        cell_fall (input_5x6_1) {
           values ( \
-            "0.203212, 0.261403, 0.299758, 0.361586, 0.437317, 0.560115, 1.10143", \
-            "0.22145, 0.279652, 0.317861, 0.379534, 0.455238, 0.577884, 1.1191", \
-            "0.239177, 0.297423, 0.335476, 0.397076, 0.472757, 0.595602, 1.13685", \
-            "0.251462, 0.309693, 0.347629, 0.409092, 0.484778, 0.60761, 1.14898", \
-            "0.263691, 0.321929, 0.359761, 0.421214, 0.496919, 0.619717, 1.16123" \
+            "0.201983, 0.296265, 0.360877, 0.438173, 0.56092, 1.10175", \
+            "0.219883, 0.314477, 0.379067, 0.45616, 0.578917, 1.11966", \
+            "0.237556, 0.332317, 0.396764, 0.473732, 0.596458, 1.13733", \
+            "0.249798, 0.344557, 0.408947, 0.485822, 0.608565, 1.14946", \
+            "0.261867, 0.356856, 0.421137, 0.497891, 0.620608, 1.16157" \
           );
         }
-        fall_transition (input_5x7_1) {
+        fall_transition (input_5x6_1) {
           values ( \
-            "0.0477498, 0.0865711, 0.117541, 0.180399, 0.270014, 0.429772, 1.15311", \
-            "0.0479422, 0.0864852, 0.117128, 0.180222, 0.27032, 0.428467, 1.15094", \
-            "0.0480633, 0.0862289, 0.11711, 0.180066, 0.271206, 0.429048, 1.15116", \
-            "0.0480564, 0.0861532, 0.116961, 0.179979, 0.270678, 0.429231, 1.15132", \
-            "0.0482115, 0.0860491, 0.116787, 0.179868, 0.270702, 0.429341, 1.14988" \
+            "0.0459543, 0.119214, 0.183997, 0.274199, 0.42989, 1.15241", \
+            "0.0462414, 0.119502, 0.183804, 0.273725, 0.429666, 1.14984", \
+            "0.0463473, 0.11948, 0.183682, 0.272981, 0.429631, 1.14877", \
+            "0.0461502, 0.119397, 0.183749, 0.272733, 0.429772, 1.14916", \
+            "0.0464464, 0.119364, 0.18363, 0.272869, 0.429776, 1.14982" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (energy_input_5x7_1) {
+        rise_power (energy_input_5x6_1) {
           values ( \
-            "0.0166223, 0.0167057, 0.0167237, 0.0169147, 0.0170811, 0.0172023, 0.0173893", \
-            "0.0164643, 0.0165426, 0.016564, 0.0167951, 0.0169307, 0.0170281, 0.0166248", \
-            "0.0164872, 0.0165593, 0.0165695, 0.0167951, 0.0169458, 0.0170494, 0.0166877", \
-            "0.0165814, 0.016645, 0.0166584, 0.016878, 0.017032, 0.0171378, 0.0168114", \
-            "0.0167273, 0.0167815, 0.0167922, 0.0170168, 0.017176, 0.0172898, 0.0169904" \
+            "0.0155936, 0.0157402, 0.0157074, 0.0158208, 0.0159319, 0.0159267", \
+            "0.0155033, 0.0156413, 0.0156642, 0.0157925, 0.0158627, 0.015235", \
+            "0.0155548, 0.0156886, 0.0156905, 0.0158261, 0.0159073, 0.0153231", \
+            "0.0156522, 0.015773, 0.0157707, 0.0159136, 0.0159971, 0.0154446", \
+            "0.0157886, 0.0158966, 0.0158918, 0.0160386, 0.0161311, 0.0156059" \
           );
         }
-        fall_power (energy_input_5x7_1) {
+        fall_power (energy_input_5x6_1) {
           values ( \
-            "0.0235738, 0.023655, 0.0237178, 0.0241442, 0.0239357, 0.0239944, 0.0241334", \
-            "0.0234923, 0.0235719, 0.0236323, 0.0237134, 0.0237881, 0.0238639, 0.0240055", \
-            "0.0236295, 0.0237095, 0.0237687, 0.0238441, 0.0239188, 0.0239954, 0.0241384", \
-            "0.0238025, 0.0238814, 0.0239386, 0.0240157, 0.0240885, 0.0241662, 0.0243101", \
-            "0.0240161, 0.0240963, 0.0241523, 0.0242263, 0.0243027, 0.0243777, 0.024525" \
+            "0.0225362, 0.0226655, 0.0231103, 0.0228936, 0.0229566, 0.023105", \
+            "0.0225336, 0.0226586, 0.0227464, 0.0228266, 0.0229045, 0.0230544", \
+            "0.0227188, 0.0228447, 0.0229269, 0.0230053, 0.0230843, 0.0232366", \
+            "0.0229058, 0.0230331, 0.0231146, 0.0231924, 0.0232736, 0.0234253", \
+            "0.0231286, 0.0232528, 0.0233323, 0.0234099, 0.0234908, 0.023643" \
           );
         }
       }
@@ -729,7 +709,7 @@ library (cestor_ss) {
     area : 96.1632;
     retention_cell : "cpff";
     dont_use : true;
-    cell_leakage_power : 2398.91;
+    cell_leakage_power : 1931.42;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -749,82 +729,82 @@ library (cestor_ss) {
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&!Q";
-      value : 2460.45;
+      value : 1989.91;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&Q";
-      value : 2251.29;
+      value : 1780.74;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&!Q";
-      value : 2211.17;
+      value : 1740.62;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&Q";
-      value : 1718.93;
+      value : 1248.38;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&!Q";
-      value : 2495.14;
+      value : 2030.72;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&Q";
-      value : 2285.98;
+      value : 1821.55;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&!Q";
-      value : 2194.09;
+      value : 1729.67;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&Q";
-      value : 1984.92;
+      value : 1520.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&!Q";
-      value : 3116.15;
+      value : 2645.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&Q";
-      value : 2343.08;
+      value : 1872.53;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&!Q";
-      value : 2735.61;
+      value : 2265.07;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&Q";
-      value : 2093.58;
+      value : 1623.04;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&!Q";
-      value : 3170.6;
+      value : 2706.18;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&Q";
-      value : 2376.52;
+      value : 1912.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&!Q";
-      value : 2869.55;
+      value : 2405.11;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&Q";
-      value : 2075.47;
+      value : 1611.04;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -835,18 +815,18 @@ library (cestor_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VGND;
-      capacitance : 0.0165592;
-      rise_capacitance : 0.0165656;
-      fall_capacitance : 0.0165528;
+      capacitance : 0.0165543;
+      rise_capacitance : 0.0165607;
+      fall_capacitance : 0.016548;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "-0.00490985" \
+            "-0.00491191" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0184483" \
+            "0.0184509" \
           );
         }
       }
@@ -855,16 +835,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0401563, 0.742356, 1.58073", \
-            "0.0123438, 0.691106, 1.50669", \
-            "-0.0154687, 0.644544, 1.44577" \
+            "0.0401563, 0.73615, 1.55679", \
+            "0.0123438, 0.675525, 1.46449", \
+            "-0.0154687, 0.624275, 1.38711" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.535469, 0.950231, 1.89313", \
-            "0.442031, 0.913658, 1.8508", \
-            "0.348594, 0.878686, 1.8211" \
+            "0.516719, 0.941634, 1.88448", \
+            "0.432656, 0.905438, 1.84237", \
+            "0.334531, 0.870825, 1.81282" \
           );
         }
       }
@@ -873,16 +853,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.165156, 1.06502, 2.01953", \
-            "0.193594, 1.08333, 2.03715", \
-            "0.226719, 1.10188, 2.05489" \
+            "0.169063, 1.05806, 2.00163", \
+            "0.1975, 1.07628, 2.01914", \
+            "0.22125, 1.09474, 2.03676" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.16125, 0.961494, 1.8271", \
-            "0.189688, 0.966494, 1.80926", \
-            "0.213438, 0.977534, 1.80295" \
+            "0.180781, 0.948929, 1.79813", \
+            "0.209219, 0.942067, 1.75818", \
+            "0.232969, 0.941179, 1.71923" \
           );
         }
       }
@@ -892,19 +872,19 @@ library (cestor_ss) {
       related_power_pin : VDD;
       related_ground_pin : VGND;
       clock : true;
-      capacitance : 0.0141093;
-      rise_capacitance : 0.0141139;
-      fall_capacitance : 0.0141048;
+      capacitance : 0.0125697;
+      rise_capacitance : 0.0125743;
+      fall_capacitance : 0.012565;
       max_transition : 0.15;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.00562858" \
+            "0.00460462" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0205324" \
+            "0.0177267" \
           );
         }
       }
@@ -913,12 +893,12 @@ library (cestor_ss) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.164922, 0.221484, 0.282734" \
+            "0.206152, 0.276855, 0.347559" \
           );
         }
         fall_constraint (related_3_2) {
           values ( \
-            "3.17949, 3.12613, 3.0933" \
+            "3.18013, 3.10688, 3.03546" \
           );
         }
       }
@@ -928,18 +908,18 @@ library (cestor_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       retention_pin (save_restore, 0);
-      capacitance : 0.00915042;
-      rise_capacitance : 0.00915233;
-      fall_capacitance : 0.0091485;
+      capacitance : 0.00915155;
+      rise_capacitance : 0.00915245;
+      fall_capacitance : 0.00915066;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.000340686" \
+            "0.000341165" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.014994" \
+            "0.0149941" \
           );
         }
       }
@@ -948,16 +928,16 @@ library (cestor_ss) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.015, 0.125412, 0.0717016", \
-            "-0.0475, 0.0976, 0.0438891", \
-            "-0.08, 0.0697875, 0.0160766" \
+            "-0.0142187, 0.131641, 0.0962344", \
+            "-0.0467187, 0.103828, 0.0684219", \
+            "-0.0792187, 0.0760156, 0.0406094" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "2.78625, 3.18343, 3.84205", \
-            "2.72159, 3.12874, 3.77501", \
-            "2.65855, 3.05552, 3.73282" \
+            "2.73937, 3.15639, 3.81677", \
+            "2.65877, 3.08248, 3.72635", \
+            "2.58068, 2.99116, 3.63819" \
           );
         }
       }
@@ -966,16 +946,16 @@ library (cestor_ss) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.114375, 0.0349484, 0.208802", \
-            "0.142813, 0.0586984, 0.227864", \
-            "0.17125, 0.0824484, 0.242239" \
+            "0.114375, 0.0240547, 0.192461", \
+            "0.138125, 0.0431172, 0.197461", \
+            "0.166563, 0.0621797, 0.207148" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-2.09456, -2.51442, -3.17394", \
-            "-2.07647, -2.4937, -3.1491", \
-            "-2.05849, -2.47312, -3.12442" \
+            "-1.98266, -2.40251, -3.05114", \
+            "-1.95287, -2.36748, -3.02707", \
+            "-1.93567, -2.34768, -3.00315" \
           );
         }
       }
@@ -990,67 +970,61 @@ library (cestor_ss) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (input_6x7_1) {
+        cell_rise (input_5x6_1) {
           values ( \
-            "0.178359, 0.223611, 0.262445, 0.342767, 0.457356, 0.62312, 1.16631", \
-            "0.19435, 0.240377, 0.280296, 0.363864, 0.48245, 0.652248, 1.1979", \
-            "0.210407, 0.257068, 0.298075, 0.384488, 0.506931, 0.679885, 1.22983", \
-            "0.221589, 0.268882, 0.310949, 0.400205, 0.526084, 0.702286, 1.25589", \
-            "0.227251, 0.27501, 0.3178, 0.4089, 0.53756, 0.715471, 1.27158", \
-            "0.232978, 0.281329, 0.324958, 0.418529, 0.550178, 0.731152, 1.28965" \
+            "0.178563, 0.250033, 0.301124, 0.367775, 0.478749, 0.939786", \
+            "0.194437, 0.26601, 0.317317, 0.384597, 0.496448, 0.958775", \
+            "0.210477, 0.28205, 0.333636, 0.401492, 0.514324, 0.97886", \
+            "0.221537, 0.293209, 0.345042, 0.413392, 0.527245, 0.99336", \
+            "0.23285, 0.304538, 0.356721, 0.425918, 0.540897, 1.00931" \
           );
         }
-        rise_transition (input_6x7_1) {
+        rise_transition (input_5x6_1) {
           values ( \
-            "0.0439666, 0.0918257, 0.151071, 0.282449, 0.424099, 0.60151, 1.17892", \
-            "0.0441111, 0.094236, 0.156926, 0.294194, 0.437162, 0.613342, 1.17552", \
-            "0.0445593, 0.0964341, 0.162139, 0.304267, 0.448902, 0.624176, 1.18143", \
-            "0.0449744, 0.0987612, 0.167284, 0.314074, 0.460355, 0.636418, 1.18693", \
-            "0.0452432, 0.100372, 0.170861, 0.320375, 0.468216, 0.643794, 1.19249", \
-            "0.0453417, 0.102113, 0.175328, 0.329041, 0.478079, 0.653201, 1.19691" \
+            "0.0429669, 0.103686, 0.168902, 0.264417, 0.421659, 1.04813", \
+            "0.042985, 0.103982, 0.170052, 0.266843, 0.423855, 1.04922", \
+            "0.0430621, 0.10428, 0.171392, 0.269261, 0.42707, 1.05133", \
+            "0.043128, 0.104883, 0.172584, 0.271241, 0.429788, 1.054", \
+            "0.0430766, 0.105277, 0.174362, 0.274028, 0.433949, 1.05759" \
           );
         }
-        cell_fall (input_6x7_1) {
+        cell_fall (input_5x6_1) {
           values ( \
-            "0.215689, 0.258649, 0.286284, 0.327506, 0.3727, 0.439775, 0.714929", \
-            "0.233986, 0.276981, 0.304391, 0.345473, 0.390659, 0.457729, 0.73295", \
-            "0.251899, 0.29473, 0.322105, 0.363064, 0.408228, 0.475339, 0.750549", \
-            "0.264251, 0.307006, 0.33436, 0.37517, 0.420336, 0.487448, 0.762837", \
-            "0.270475, 0.313169, 0.340462, 0.381238, 0.426384, 0.493495, 0.768887", \
-            "0.27663, 0.319301, 0.346552, 0.387296, 0.432422, 0.499608, 0.774722" \
+            "0.213355, 0.282493, 0.325295, 0.372679, 0.440769, 0.71556", \
+            "0.231408, 0.300698, 0.343465, 0.390721, 0.4587, 0.733315", \
+            "0.249157, 0.318462, 0.361235, 0.408404, 0.476231, 0.751033", \
+            "0.261266, 0.330726, 0.373498, 0.420546, 0.488354, 0.763029", \
+            "0.273483, 0.343037, 0.385764, 0.432713, 0.50041, 0.775248" \
           );
         }
-        fall_transition (input_6x7_1) {
+        fall_transition (input_5x6_1) {
           values ( \
-            "0.0538864, 0.0780666, 0.0947806, 0.12585, 0.168216, 0.241933, 0.597237", \
-            "0.054035, 0.0778808, 0.0943789, 0.125273, 0.167469, 0.24197, 0.591727", \
-            "0.0539574, 0.0775422, 0.0943789, 0.125362, 0.167947, 0.242177, 0.592101", \
-            "0.0539313, 0.077346, 0.0941509, 0.125003, 0.16815, 0.242161, 0.593152", \
-            "0.0541408, 0.0771155, 0.0940317, 0.124932, 0.167932, 0.242171, 0.593156", \
-            "0.0539967, 0.0771344, 0.0939121, 0.124985, 0.167466, 0.242208, 0.592334" \
+            "0.0518872, 0.0964815, 0.129621, 0.172245, 0.245126, 0.596052", \
+            "0.0521086, 0.0962691, 0.129377, 0.171761, 0.244846, 0.592011", \
+            "0.0520104, 0.0962185, 0.129365, 0.1718, 0.24433, 0.591842", \
+            "0.0519542, 0.096229, 0.129303, 0.171423, 0.244525, 0.59188", \
+            "0.052327, 0.0963361, 0.12909, 0.171495, 0.244212, 0.592209" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (energy_input_6x7_1) {
+        rise_power (energy_input_5x6_1) {
           values ( \
-            "0.0184814, 0.0184909, 0.0184717, 0.0194501, 0.0196616, 0.0199339, 0.02065", \
-            "0.0183487, 0.0183444, 0.0183158, 0.0189716, 0.0194447, 0.0197591, 0.0202243", \
-            "0.0184114, 0.018396, 0.0183514, 0.0189908, 0.0194538, 0.0197774, 0.020262", \
-            "0.0185458, 0.0185048, 0.0184466, 0.019074, 0.0195406, 0.0198624, 0.0203672", \
-            "0.0186391, 0.0185872, 0.0185112, 0.0191433, 0.0196056, 0.0199261, 0.0204367", \
-            "0.0187578, 0.0186856, 0.0185969, 0.0192236, 0.0196833, 0.0200013, 0.0205263" \
+            "0.0178814, 0.0180178, 0.0182105, 0.0180835, 0.0183329, 0.0185449", \
+            "0.01779, 0.017932, 0.0178549, 0.0180187, 0.0183234, 0.0185395", \
+            "0.0178357, 0.0179693, 0.0178705, 0.0180295, 0.0183418, 0.0185941", \
+            "0.0179249, 0.0180457, 0.0179336, 0.0180888, 0.0184118, 0.0186886", \
+            "0.0180511, 0.0181695, 0.0180366, 0.0181939, 0.0185266, 0.0188158" \
           );
         }
-        fall_power (energy_input_6x7_1) {
+        fall_power (energy_input_5x6_1) {
           values ( \
-            "0.0268624, 0.0267654, 0.0268206, 0.0272888, 0.0271306, 0.0272391, 0.0274653", \
-            "0.0267803, 0.0266805, 0.0267345, 0.0268432, 0.0269563, 0.0270743, 0.0272834", \
-            "0.0269164, 0.0268173, 0.0268699, 0.026975, 0.0270821, 0.0271993, 0.0274107", \
-            "0.0270905, 0.0269908, 0.027043, 0.0271451, 0.0272501, 0.0273663, 0.0275779", \
-            "0.0271977, 0.0270956, 0.0271474, 0.0272482, 0.027353, 0.0274688, 0.0276816", \
-            "0.0273105, 0.0272084, 0.0272591, 0.0273586, 0.0274592, 0.0275769, 0.0277898" \
+            "0.0257983, 0.0257635, 0.0262503, 0.0260855, 0.0261978, 0.0264311", \
+            "0.0257934, 0.0257549, 0.0258662, 0.0259862, 0.0261131, 0.0263302", \
+            "0.0259725, 0.0259397, 0.0260467, 0.0261625, 0.0262819, 0.0265023", \
+            "0.0261638, 0.0261288, 0.0262334, 0.0263468, 0.0264685, 0.02669", \
+            "0.0263858, 0.0263494, 0.0264518, 0.0265647, 0.0266837, 0.0269047" \
           );
         }
       }
@@ -1234,7 +1208,7 @@ library (cestor_ss) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.752617, 0.795248, 0.84001" \
+            "0.940771, 0.99406, 1.05001" \
           );
         }
       }

@@ -106,26 +106,6 @@ library (cestor_tt) {
       "0.0186, 0.0843, 0.15" \
     );
   }
-  lu_table_template (input_6x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ( \
-      "0.0186, 0.0576, 0.0966, 0.10995, 0.1233, 0.15" \
-    );
-    index_2 ( \
-      "0.001, 0.0105, 0.02, 0.039, 0.0648, 0.108, 0.3" \
-    );
-  }
-  power_lut_template (energy_input_6x7_1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ( \
-      "0.0186, 0.0576, 0.0966, 0.10995, 0.1233, 0.15" \
-    );
-    index_2 ( \
-      "0.001, 0.0105, 0.02, 0.039, 0.0648, 0.108, 0.3" \
-    );
-  }
   lu_table_template (input_5x5_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -424,7 +404,7 @@ library (cestor_tt) {
     area : 94.3488;
     retention_cell : "cpff";
     dont_use : true;
-    cell_leakage_power : 345.18;
+    cell_leakage_power : 289.298;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -444,82 +424,82 @@ library (cestor_tt) {
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&!Q";
-      value : 417.798;
+      value : 347.316;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&Q";
-      value : 432.14;
+      value : 361.657;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&!Q";
-      value : 341.355;
+      value : 270.873;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&Q";
-      value : 311.671;
+      value : 241.189;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&!Q";
-      value : 304.024;
+      value : 262.743;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&Q";
-      value : 318.364;
+      value : 277.083;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&!Q";
-      value : 271.249;
+      value : 229.967;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&Q";
-      value : 285.588;
+      value : 244.307;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&!Q";
-      value : 475.42;
+      value : 404.938;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&Q";
-      value : 406.311;
+      value : 335.829;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&!Q";
-      value : 378.612;
+      value : 308.13;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&Q";
-      value : 329.857;
+      value : 259.374;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&!Q";
-      value : 365.221;
+      value : 323.939;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&Q";
-      value : 292.795;
+      value : 251.514;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&!Q";
-      value : 332.446;
+      value : 291.165;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&Q";
-      value : 260.021;
+      value : 218.738;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -530,18 +510,18 @@ library (cestor_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VGND;
-      capacitance : 0.0163368;
-      rise_capacitance : 0.0163441;
-      fall_capacitance : 0.0163294;
+      capacitance : 0.016334;
+      rise_capacitance : 0.0163391;
+      fall_capacitance : 0.016329;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "-0.00637579" \
+            "-0.00637823" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0218882" \
+            "0.0218933" \
           );
         }
       }
@@ -550,16 +530,16 @@ library (cestor_tt) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0284375, 0.732602, 1.51509", \
-            "0.000625, 0.653227, 1.37805", \
-            "-0.0178125, 0.611352, 1.32276" \
+            "0.0284375, 0.734566, 1.51567", \
+            "0.000625, 0.650503, 1.3691", \
+            "-0.0225, 0.589878, 1.26286" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.276875, 0.941043, 1.88389", \
-            "0.188125, 0.910754, 1.85356", \
-            "0.0946875, 0.881601, 1.82381" \
+            "0.277656, 0.941931, 1.88576", \
+            "0.179531, 0.905721, 1.84362", \
+            "0.0860937, 0.871096, 1.80253" \
           );
         }
       }
@@ -568,16 +548,16 @@ library (cestor_tt) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0948437, 1.01175, 1.94414", \
-            "0.123281, 1.02939, 1.97344", \
-            "0.151719, 1.04726, 1.99077" \
+            "0.106562, 1.00727, 1.94103", \
+            "0.130313, 1.01857, 1.95816", \
+            "0.154063, 1.04266, 1.9754" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.0909375, 0.869394, 1.66908", \
-            "0.119375, 0.836358, 1.56976", \
-            "0.143125, 0.841358, 1.55514" \
+            "0.106562, 0.868799, 1.66792", \
+            "0.130313, 0.830359, 1.56868", \
+            "0.154063, 0.809411, 1.49524" \
           );
         }
       }
@@ -587,19 +567,19 @@ library (cestor_tt) {
       related_power_pin : VDD;
       related_ground_pin : VGND;
       clock : true;
-      capacitance : 0.0142663;
-      rise_capacitance : 0.0142676;
-      fall_capacitance : 0.014265;
+      capacitance : 0.0126432;
+      rise_capacitance : 0.0126441;
+      fall_capacitance : 0.0126422;
       max_transition : 0.15;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.00672871" \
+            "0.00552467" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0254942" \
+            "0.0219591" \
           );
         }
       }
@@ -608,12 +588,12 @@ library (cestor_tt) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.0910742, 0.14859, 0.213405" \
+            "0.113843, 0.185737, 0.266757" \
           );
         }
         fall_constraint (related_3_2) {
           values ( \
-            "1.82886, 1.76653, 1.73965" \
+            "1.85962, 1.77289, 1.71266" \
           );
         }
       }
@@ -623,18 +603,18 @@ library (cestor_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       retention_pin (save_restore, 0);
-      capacitance : 0.00897459;
-      rise_capacitance : 0.00897588;
-      fall_capacitance : 0.0089733;
+      capacitance : 0.0089754;
+      rise_capacitance : 0.00897628;
+      fall_capacitance : 0.00897451;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.000300101" \
+            "0.00030124" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0178721" \
+            "0.0178726" \
           );
         }
       }
@@ -643,16 +623,16 @@ library (cestor_tt) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.0071875, 0.0534859, -0.0616594", \
-            "-0.035, 0.0256734, -0.0894719", \
-            "-0.0628125, -0.00213906, -0.121972" \
+            "-0.0071875, 0.0589328, -0.0445594", \
+            "-0.035, 0.0311203, -0.0676844", \
+            "-0.0628125, 0.00799531, -0.0954969" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "1.5675, 2.10629, 2.76492", \
-            "1.49413, 2.01914, 2.68352", \
-            "1.4431, 1.97366, 2.6382" \
+            "1.56945, 2.09735, 2.76687", \
+            "1.47636, 2.01059, 2.68541", \
+            "1.39832, 1.92763, 2.60649" \
           );
         }
       }
@@ -661,16 +641,16 @@ library (cestor_tt) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.051875, 0.0895563, 0.312431", \
-            "0.0803125, 0.103931, 0.312744", \
-            "0.10875, 0.127681, 0.331806" \
+            "0.051875, 0.0868328, 0.304261", \
+            "0.0803125, 0.0965203, 0.299886", \
+            "0.10875, 0.110895, 0.300198" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-1.16387, -1.69266, -2.36307", \
-            "-1.14432, -1.67708, -2.3433", \
-            "-1.13932, -1.67208, -2.3383" \
+            "-1.103, -1.63179, -2.29131", \
+            "-1.07731, -1.60639, -2.27199", \
+            "-1.07231, -1.60139, -2.26699" \
           );
         }
       }
@@ -687,38 +667,38 @@ library (cestor_tt) {
         timing_type : rising_edge;
         cell_rise (input_5x7_1) {
           values ( \
-            "0.103532, 0.143113, 0.175958, 0.242224, 0.327758, 0.460023, 1.00239", \
-            "0.118955, 0.15874, 0.192255, 0.260121, 0.346906, 0.480194, 1.023", \
-            "0.134826, 0.175074, 0.209963, 0.280997, 0.370068, 0.505259, 1.04909", \
-            "0.145929, 0.187168, 0.224224, 0.299829, 0.392264, 0.529348, 1.07496", \
-            "0.15716, 0.200638, 0.241827, 0.325356, 0.423093, 0.563865, 1.11119" \
+            "0.103746, 0.143416, 0.17349, 0.227896, 0.300569, 0.42228, 0.957346", \
+            "0.119192, 0.158841, 0.188878, 0.243583, 0.316857, 0.439067, 0.974157", \
+            "0.135056, 0.174658, 0.204687, 0.25995, 0.334205, 0.457454, 0.993109", \
+            "0.146103, 0.185657, 0.215758, 0.271859, 0.347325, 0.471608, 1.00805", \
+            "0.157195, 0.19675, 0.227086, 0.284456, 0.361569, 0.487212, 1.02483" \
           );
         }
         rise_transition (input_5x7_1) {
           values ( \
-            "0.0269887, 0.0670755, 0.113081, 0.204981, 0.316471, 0.490018, 1.24153", \
-            "0.0271547, 0.0682006, 0.115701, 0.208057, 0.320612, 0.49069, 1.24016", \
-            "0.0272653, 0.0701208, 0.120623, 0.2161, 0.327945, 0.497634, 1.24157", \
-            "0.0275821, 0.073547, 0.128173, 0.226121, 0.33718, 0.504023, 1.24316", \
-            "0.0282557, 0.0803237, 0.142015, 0.24348, 0.354627, 0.517185, 1.2463" \
+            "0.0273039, 0.0641297, 0.098841, 0.173761, 0.278646, 0.457646, 1.23093", \
+            "0.0273249, 0.0641038, 0.0992388, 0.174582, 0.280274, 0.458334, 1.23065", \
+            "0.0274793, 0.0643267, 0.0997837, 0.176465, 0.283226, 0.460578, 1.23181", \
+            "0.0275823, 0.0642533, 0.100611, 0.179085, 0.287408, 0.463546, 1.23244", \
+            "0.0278793, 0.0646166, 0.102135, 0.182572, 0.291433, 0.468597, 1.23417" \
           );
         }
         cell_fall (input_5x7_1) {
           values ( \
-            "0.124764, 0.16074, 0.184542, 0.222516, 0.268363, 0.342203, 0.667462", \
-            "0.141923, 0.177941, 0.201611, 0.239425, 0.28527, 0.359184, 0.68432", \
-            "0.159122, 0.195189, 0.218672, 0.256322, 0.3022, 0.376173, 0.701281", \
-            "0.171209, 0.207199, 0.230464, 0.267997, 0.313876, 0.387907, 0.712999", \
-            "0.183377, 0.219262, 0.242315, 0.279742, 0.325624, 0.399704, 0.724751" \
+            "0.124116, 0.158664, 0.18217, 0.22166, 0.268754, 0.342686, 0.6676", \
+            "0.141027, 0.175789, 0.199344, 0.238812, 0.285716, 0.359664, 0.684337", \
+            "0.158111, 0.192976, 0.216604, 0.255986, 0.302668, 0.376542, 0.701422", \
+            "0.169966, 0.204872, 0.228608, 0.26786, 0.31435, 0.388228, 0.713068", \
+            "0.181815, 0.216869, 0.240634, 0.279688, 0.325994, 0.399821, 0.724618" \
           );
         }
         fall_transition (input_5x7_1) {
           values ( \
-            "0.0290945, 0.0534639, 0.0725077, 0.110611, 0.165028, 0.260159, 0.701073", \
-            "0.0291981, 0.0533168, 0.0723467, 0.11037, 0.165251, 0.261039, 0.697489", \
-            "0.0292226, 0.0531727, 0.0720505, 0.109934, 0.164568, 0.261318, 0.697686", \
-            "0.0294074, 0.0528698, 0.0716233, 0.109556, 0.164442, 0.261411, 0.697976", \
-            "0.0296139, 0.0525709, 0.0714065, 0.109742, 0.164533, 0.26167, 0.698209" \
+            "0.0279223, 0.0522736, 0.0732741, 0.112677, 0.16717, 0.260662, 0.700074", \
+            "0.0280316, 0.0524958, 0.0733808, 0.112622, 0.166817, 0.26146, 0.695886", \
+            "0.0280819, 0.0527672, 0.0733975, 0.11243, 0.166757, 0.260488, 0.696081", \
+            "0.0282052, 0.0530325, 0.073388, 0.112258, 0.166571, 0.260747, 0.697045", \
+            "0.0282509, 0.0530224, 0.0732855, 0.111793, 0.166177, 0.261539, 0.69786" \
           );
         }
       }
@@ -726,20 +706,20 @@ library (cestor_tt) {
         related_pin : "CLK";
         rise_power (energy_input_5x7_1) {
           values ( \
-            "0.0206502, 0.0207769, 0.0207401, 0.0207683, 0.0208599, 0.0210505, 0.0210801", \
-            "0.0205726, 0.020685, 0.020644, 0.0207007, 0.0209082, 0.0210455, 0.0206145", \
-            "0.0209829, 0.02106, 0.0210225, 0.0210657, 0.0212997, 0.0214551, 0.0210703", \
-            "0.0214617, 0.0215065, 0.0214783, 0.0215226, 0.0217737, 0.0219494, 0.0215923", \
-            "0.0220961, 0.0220905, 0.0220814, 0.0221544, 0.0224029, 0.0226065, 0.0222352" \
+            "0.0193363, 0.0195412, 0.0195329, 0.0194119, 0.0193483, 0.0195496, 0.0195542", \
+            "0.0193575, 0.0195457, 0.0195358, 0.0194009, 0.0195405, 0.0196748, 0.0191482", \
+            "0.0197579, 0.0199285, 0.019901, 0.019754, 0.0198933, 0.0200515, 0.019592", \
+            "0.0201656, 0.0203146, 0.0202674, 0.0201265, 0.0202672, 0.0204449, 0.0200384", \
+            "0.020658, 0.020785, 0.020733, 0.0206094, 0.0207377, 0.0209281, 0.0205556" \
           );
         }
         fall_power (energy_input_5x7_1) {
           values ( \
-            "0.0294958, 0.0295717, 0.0296535, 0.0300185, 0.0298464, 0.0299026, 0.0300354", \
-            "0.0296839, 0.0297591, 0.029836, 0.0299142, 0.0299638, 0.0300341, 0.0301612", \
-            "0.0303279, 0.0304021, 0.0304757, 0.0305494, 0.0305991, 0.0306689, 0.0307993", \
-            "0.0308785, 0.0309482, 0.0310192, 0.0310905, 0.0311401, 0.0312107, 0.0313428", \
-            "0.0314686, 0.0315315, 0.0315993, 0.0316681, 0.0317175, 0.0317894, 0.0319237" \
+            "0.0282705, 0.0283131, 0.0284118, 0.0287865, 0.02861, 0.0286703, 0.0288116", \
+            "0.0285761, 0.0286216, 0.0287149, 0.0287948, 0.0288467, 0.0289205, 0.0290539", \
+            "0.029257, 0.0293068, 0.0293944, 0.0294712, 0.0295218, 0.0295973, 0.0297347", \
+            "0.0298051, 0.0298571, 0.0299385, 0.0300134, 0.0300643, 0.0301407, 0.0302802", \
+            "0.0303813, 0.0304349, 0.0305123, 0.0305844, 0.0306355, 0.0307099, 0.0308534" \
           );
         }
       }
@@ -749,7 +729,7 @@ library (cestor_tt) {
     area : 96.1632;
     retention_cell : "cpff";
     dont_use : true;
-    cell_leakage_power : 410.773;
+    cell_leakage_power : 354.891;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -769,82 +749,82 @@ library (cestor_tt) {
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&!Q";
-      value : 504.591;
+      value : 434.109;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&!SC_FF&Q";
-      value : 476.534;
+      value : 406.052;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&!Q";
-      value : 428.147;
+      value : 357.665;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&!CLK&SC_FF&Q";
-      value : 356.066;
+      value : 285.583;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&!Q";
-      value : 390.816;
+      value : 349.535;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&!SC_FF&Q";
-      value : 362.758;
+      value : 321.477;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&!Q";
-      value : 358.041;
+      value : 316.76;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!D&CLK&SC_FF&Q";
-      value : 329.983;
+      value : 288.701;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&!Q";
-      value : 562.213;
+      value : 491.73;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&!SC_FF&Q";
-      value : 450.705;
+      value : 380.223;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&!Q";
-      value : 465.405;
+      value : 394.923;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&!CLK&SC_FF&Q";
-      value : 374.251;
+      value : 303.768;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&!Q";
-      value : 452.014;
+      value : 410.732;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&!SC_FF&Q";
-      value : 337.189;
+      value : 295.908;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&!Q";
-      value : 419.238;
+      value : 377.957;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "D&CLK&SC_FF&Q";
-      value : 304.415;
+      value : 263.134;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -855,18 +835,18 @@ library (cestor_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VGND;
-      capacitance : 0.0166956;
-      rise_capacitance : 0.0167022;
-      fall_capacitance : 0.0166889;
+      capacitance : 0.0166905;
+      rise_capacitance : 0.0166972;
+      fall_capacitance : 0.0166837;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "-0.00659187" \
+            "-0.00659432" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0224124" \
+            "0.0224157" \
           );
         }
       }
@@ -875,16 +855,16 @@ library (cestor_tt) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0245312, 0.737625, 1.53787", \
-            "0.00140625, 0.677, 1.43714", \
-            "-0.0217188, 0.649187, 1.40621" \
+            "0.0245312, 0.739566, 1.53707", \
+            "-0.00328125, 0.660191, 1.39797", \
+            "-0.0217187, 0.599566, 1.29812" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.299531, 0.942054, 1.8958", \
-            "0.206094, 0.911727, 1.8534", \
-            "0.122031, 0.882537, 1.83523" \
+            "0.296406, 0.939128, 1.88196", \
+            "0.198281, 0.903041, 1.83991", \
+            "0.109531, 0.874177, 1.81041" \
           );
         }
       }
@@ -893,16 +873,16 @@ library (cestor_tt) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.106562, 1.01695, 1.96027", \
-            "0.135, 1.03467, 1.97752", \
-            "0.163438, 1.05907, 2.00724" \
+            "0.110469, 1.00999, 1.95467", \
+            "0.138906, 1.02762, 1.95967", \
+            "0.162656, 1.05188, 1.98917" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "0.102656, 0.897453, 1.71404", \
-            "0.126406, 0.880017, 1.65476", \
-            "0.154844, 0.901517, 1.6701" \
+            "0.114375, 0.887555, 1.69825", \
+            "0.138125, 0.853724, 1.60772", \
+            "0.161875, 0.837381, 1.54238" \
           );
         }
       }
@@ -912,19 +892,19 @@ library (cestor_tt) {
       related_power_pin : VDD;
       related_ground_pin : VGND;
       clock : true;
-      capacitance : 0.0144135;
-      rise_capacitance : 0.0144155;
-      fall_capacitance : 0.0144116;
+      capacitance : 0.0127902;
+      rise_capacitance : 0.0127914;
+      fall_capacitance : 0.0127889;
       max_transition : 0.15;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.00681241" \
+            "0.00560939" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0257554" \
+            "0.0222203" \
           );
         }
       }
@@ -933,12 +913,12 @@ library (cestor_tt) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.106621, 0.161431, 0.232056" \
+            "0.128418, 0.198904, 0.275809" \
           );
         }
         fall_constraint (related_3_2) {
           values ( \
-            "1.89688, 1.84385, 1.8501" \
+            "1.90659, 1.82943, 1.77851" \
           );
         }
       }
@@ -948,18 +928,18 @@ library (cestor_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       retention_pin (save_restore, 0);
-      capacitance : 0.00924409;
-      rise_capacitance : 0.00924451;
-      fall_capacitance : 0.00924368;
+      capacitance : 0.00924305;
+      rise_capacitance : 0.00924463;
+      fall_capacitance : 0.00924147;
       internal_power () {
         rise_power (scalar) {
           values ( \
-            "0.00034024" \
+            "0.000340488" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.0182969" \
+            "0.0182961" \
           );
         }
       }
@@ -968,16 +948,16 @@ library (cestor_tt) {
         timing_type : setup_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "-0.005625, 0.0496016, -0.0655437", \
-            "-0.038125, 0.0217891, -0.0933563", \
-            "-0.0659375, -0.00602344, -0.125856" \
+            "-0.005625, 0.0577719, -0.0437562", \
+            "-0.038125, 0.0299594, -0.0715687", \
+            "-0.0659375, 0.00683438, -0.0993812" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "1.63781, 2.16571, 2.83523", \
-            "1.56092, 2.0895, 2.75163", \
-            "1.53665, 2.06838, 2.72223" \
+            "1.62219, 2.15206, 2.82794", \
+            "1.53594, 2.0629, 2.7269", \
+            "1.46414, 1.97765, 2.64668" \
           );
         }
       }
@@ -986,16 +966,16 @@ library (cestor_tt) {
         timing_type : hold_rising;
         rise_constraint (related_3x3_1) {
           values ( \
-            "0.0635938, 0.0985516, 0.326873", \
-            "0.0920312, 0.117614, 0.336561", \
-            "0.120469, 0.150739, 0.369686" \
+            "0.0635938, 0.0931047, 0.31598", \
+            "0.0920312, 0.102792, 0.311605", \
+            "0.120469, 0.117167, 0.311917" \
           );
         }
         fall_constraint (related_3x3_1) {
           values ( \
-            "-1.21225, -1.74104, -2.40056", \
-            "-1.19209, -1.72516, -2.38055", \
-            "-1.19454, -1.72016, -2.37555" \
+            "-1.14892, -1.66682, -2.33724", \
+            "-1.12238, -1.65141, -2.31763", \
+            "-1.11738, -1.64641, -2.31263" \
           );
         }
       }
@@ -1010,67 +990,61 @@ library (cestor_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (input_6x7_1) {
+        cell_rise (input_5x7_1) {
           values ( \
-            "0.110341, 0.137402, 0.159392, 0.20361, 0.265113, 0.356109, 0.672808", \
-            "0.125689, 0.153097, 0.175863, 0.222117, 0.286275, 0.379907, 0.698988", \
-            "0.141436, 0.169722, 0.194088, 0.244641, 0.314369, 0.4123, 0.736581", \
-            "0.146976, 0.175919, 0.201401, 0.25489, 0.327878, 0.428852, 0.755646", \
-            "0.152614, 0.182441, 0.209501, 0.267114, 0.344748, 0.449165, 0.779288", \
-            "0.164277, 0.19734, 0.229719, 0.301606, 0.394041, 0.50778, 0.846022" \
+            "0.11057, 0.136601, 0.155381, 0.187179, 0.227881, 0.295373, 0.580009", \
+            "0.125894, 0.151929, 0.170732, 0.202684, 0.243921, 0.312243, 0.59816", \
+            "0.141558, 0.167642, 0.186437, 0.218753, 0.260899, 0.330709, 0.619125", \
+            "0.152533, 0.178636, 0.197526, 0.230421, 0.273883, 0.345644, 0.636866", \
+            "0.163626, 0.189826, 0.208925, 0.242922, 0.288468, 0.363087, 0.658668" \
           );
         }
-        rise_transition (input_6x7_1) {
+        rise_transition (input_5x7_1) {
           values ( \
-            "0.0265327, 0.0527802, 0.0836851, 0.151755, 0.229626, 0.334392, 0.70493", \
-            "0.0266011, 0.0542501, 0.087314, 0.158957, 0.237975, 0.342318, 0.705658", \
-            "0.0270562, 0.0575472, 0.0949449, 0.173274, 0.255137, 0.357642, 0.712131", \
-            "0.0275089, 0.0597726, 0.100196, 0.182648, 0.264988, 0.368301, 0.717706", \
-            "0.0280282, 0.0631098, 0.107872, 0.195949, 0.279708, 0.379707, 0.723005", \
-            "0.029715, 0.0752538, 0.136265, 0.23956, 0.324443, 0.41771, 0.735406" \
+            "0.0264289, 0.0471031, 0.0650067, 0.104293, 0.161876, 0.258143, 0.655847", \
+            "0.0264389, 0.0471919, 0.0653498, 0.105371, 0.163886, 0.259958, 0.657074", \
+            "0.0264845, 0.0472196, 0.0659007, 0.10726, 0.167267, 0.265499, 0.660847", \
+            "0.0265145, 0.0475876, 0.0667513, 0.110084, 0.171901, 0.271511, 0.665046", \
+            "0.0267243, 0.0481869, 0.0684678, 0.11478, 0.179012, 0.280472, 0.669671" \
           );
         }
-        cell_fall (input_6x7_1) {
+        cell_fall (input_5x7_1) {
           values ( \
-            "0.132946, 0.159328, 0.17658, 0.202178, 0.230027, 0.270871, 0.436681", \
-            "0.150227, 0.176589, 0.193705, 0.219175, 0.246958, 0.287832, 0.453658", \
-            "0.16764, 0.193938, 0.210921, 0.236201, 0.263931, 0.304838, 0.470828", \
-            "0.173702, 0.199973, 0.216873, 0.242069, 0.269787, 0.310701, 0.476652", \
-            "0.179855, 0.206014, 0.222866, 0.24799, 0.275695, 0.316626, 0.482723", \
-            "0.19228, 0.218248, 0.234912, 0.259906, 0.287647, 0.328636, 0.494765" \
+            "0.131549, 0.157049, 0.174042, 0.200403, 0.229619, 0.271348, 0.436916", \
+            "0.148548, 0.174196, 0.191139, 0.217538, 0.246678, 0.288254, 0.45383", \
+            "0.165691, 0.191336, 0.208404, 0.234829, 0.263813, 0.305221, 0.470925", \
+            "0.177511, 0.203278, 0.220413, 0.246795, 0.275616, 0.31688, 0.482632", \
+            "0.189513, 0.215354, 0.232534, 0.258839, 0.287438, 0.328581, 0.494174" \
           );
         }
-        fall_transition (input_6x7_1) {
+        fall_transition (input_5x7_1) {
           values ( \
-            "0.0329308, 0.0483741, 0.0589836, 0.0780298, 0.103581, 0.148237, 0.361848", \
-            "0.0331349, 0.0482043, 0.0586788, 0.0776367, 0.103292, 0.148296, 0.360435", \
-            "0.0331501, 0.0479062, 0.0583988, 0.077423, 0.103054, 0.148018, 0.360472", \
-            "0.0331603, 0.0478142, 0.0582373, 0.0772834, 0.103216, 0.148278, 0.361026", \
-            "0.0331614, 0.0476105, 0.0580848, 0.0772707, 0.103284, 0.147978, 0.360255", \
-            "0.0330617, 0.0472778, 0.0576829, 0.0769024, 0.103313, 0.148445, 0.361553" \
+            "0.0314004, 0.0472235, 0.0592679, 0.0800773, 0.10607, 0.150477, 0.360849", \
+            "0.0316374, 0.0473251, 0.0595096, 0.0800473, 0.106059, 0.150301, 0.359844", \
+            "0.0318731, 0.0477006, 0.0596167, 0.0798905, 0.105816, 0.149367, 0.359313", \
+            "0.0319689, 0.0476239, 0.0596084, 0.0797429, 0.105435, 0.1497, 0.360293", \
+            "0.0322333, 0.0479174, 0.0596645, 0.0794195, 0.105084, 0.149468, 0.360601" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (energy_input_6x7_1) {
+        rise_power (energy_input_5x7_1) {
           values ( \
-            "0.0240758, 0.0240685, 0.0240263, 0.0239918, 0.0238948, 0.0243713, 0.0244711", \
-            "0.0240447, 0.0240026, 0.023938, 0.0238741, 0.0241147, 0.0245031, 0.0251168", \
-            "0.0246259, 0.0244819, 0.0243648, 0.0242586, 0.0244804, 0.0248903, 0.0255863", \
-            "0.0250409, 0.0248, 0.0246308, 0.0244906, 0.0246949, 0.0251256, 0.0258888", \
-            "0.0256933, 0.0252622, 0.0250005, 0.024789, 0.0250274, 0.0254298, 0.0262145", \
-            "0.0290024, 0.0272936, 0.0263579, 0.0256778, 0.0257959, 0.0261808, 0.0269926" \
+            "0.0224817, 0.0225582, 0.02269, 0.0226319, 0.0223359, 0.0223127, 0.0225004", \
+            "0.0224898, 0.0225725, 0.0226839, 0.0225646, 0.022414, 0.0226966, 0.0231279", \
+            "0.0228535, 0.0229365, 0.0230252, 0.0228567, 0.0227031, 0.0229901, 0.0234832", \
+            "0.0232514, 0.0233194, 0.0233778, 0.0231779, 0.0230369, 0.0233434, 0.023903", \
+            "0.0237472, 0.0237832, 0.0238309, 0.0235975, 0.023452, 0.0238195, 0.0244017" \
           );
         }
-        fall_power (energy_input_6x7_1) {
+        fall_power (energy_input_5x7_1) {
           values ( \
-            "0.0338733, 0.033606, 0.0336547, 0.0340643, 0.0339615, 0.034086, 0.0343174", \
-            "0.0340576, 0.0337905, 0.0338375, 0.0339664, 0.0340827, 0.0341905, 0.0343996", \
-            "0.0347087, 0.0344401, 0.0344848, 0.0346057, 0.0347151, 0.0348204, 0.0350357", \
-            "0.0349786, 0.0347087, 0.0347515, 0.0348688, 0.0349762, 0.0350805, 0.0352957", \
-            "0.0352685, 0.0349954, 0.035037, 0.0351511, 0.0352566, 0.0353594, 0.0355749", \
-            "0.0358764, 0.0355949, 0.0356298, 0.0357377, 0.03584, 0.0359431, 0.0361653" \
+            "0.0325899, 0.0323327, 0.0324006, 0.0328268, 0.0327206, 0.0328476, 0.0330958", \
+            "0.0328943, 0.0326349, 0.0326998, 0.0328334, 0.0329555, 0.0330687, 0.0332849", \
+            "0.0335792, 0.0333177, 0.0333867, 0.0335108, 0.0336272, 0.0337378, 0.0339594", \
+            "0.0341347, 0.0338727, 0.033935, 0.0340543, 0.0341668, 0.0342757, 0.0345032", \
+            "0.0347261, 0.034463, 0.0345165, 0.034631, 0.0347403, 0.0348478, 0.0350775" \
           );
         }
       }
@@ -1254,7 +1228,7 @@ library (cestor_tt) {
         timing_type : min_pulse_width;
         rise_constraint (related_3_2) {
           values ( \
-            "0.460312, 0.502812, 0.540625" \
+            "0.575391, 0.628516, 0.675781" \
           );
         }
       }

@@ -43,18 +43,18 @@ module CPFF_X1 (
 
     specify
         // Each value is the entry at the middle of every index of its cestor_tt table, rounded to 1 ps.
-        specparam CLK_Q_rise       = 0.281;
+        specparam CLK_Q_rise       = 0.260;
         specparam CLK_Q_fall       = 0.256;
-        specparam D_setup_rise     = 0.653;
-        specparam D_hold_rise      = 1.029;
-        specparam D_setup_fall     = 0.911;
-        specparam D_hold_fall      = 0.836;
-        specparam SC_FF_setup_rise = 0.026;
-        specparam SC_FF_hold_rise  = 0.104;
-        specparam SC_FF_setup_fall = 2.019;
-        specparam SC_FF_hold_fall  = -1.677;
-        specparam CLK_high_width   = 0.149;
-        specparam CLK_low_width    = 1.767;
+        specparam D_setup_rise     = 0.651;
+        specparam D_hold_rise      = 1.019;
+        specparam D_setup_fall     = 0.906;
+        specparam D_hold_fall      = 0.830;
+        specparam SC_FF_setup_rise = 0.031;
+        specparam SC_FF_hold_rise  = 0.097;
+        specparam SC_FF_setup_fall = 2.011;
+        specparam SC_FF_hold_fall  = -1.606;
+        specparam CLK_high_width   = 0.186;
+        specparam CLK_low_width    = 1.773;
 
         (posedge CLK => (Q +: D)) = (CLK_Q_rise, CLK_Q_fall);
         $setuphold(posedge CLK, posedge D, D_setup_rise, D_hold_rise);

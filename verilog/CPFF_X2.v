@@ -43,18 +43,18 @@ module CPFF_X2 (
 
     specify
         // Each value is the entry at the middle of every index of its cestor_tt table, rounded to 1 ps.
-        specparam CLK_Q_rise       = 0.245;
-        specparam CLK_Q_fall       = 0.236;
-        specparam D_setup_rise     = 0.677;
-        specparam D_hold_rise      = 1.035;
-        specparam D_setup_fall     = 0.912;
-        specparam D_hold_fall      = 0.880;
-        specparam SC_FF_setup_rise = 0.022;
-        specparam SC_FF_hold_rise  = 0.118;
-        specparam SC_FF_setup_fall = 2.090;
-        specparam SC_FF_hold_fall  = -1.725;
-        specparam CLK_high_width   = 0.161;
-        specparam CLK_low_width    = 1.844;
+        specparam CLK_Q_rise       = 0.219;
+        specparam CLK_Q_fall       = 0.235;
+        specparam D_setup_rise     = 0.660;
+        specparam D_hold_rise      = 1.028;
+        specparam D_setup_fall     = 0.903;
+        specparam D_hold_fall      = 0.854;
+        specparam SC_FF_setup_rise = 0.030;
+        specparam SC_FF_hold_rise  = 0.103;
+        specparam SC_FF_setup_fall = 2.063;
+        specparam SC_FF_hold_fall  = -1.651;
+        specparam CLK_high_width   = 0.199;
+        specparam CLK_low_width    = 1.829;
 
         (posedge CLK => (Q +: D)) = (CLK_Q_rise, CLK_Q_fall);
         $setuphold(posedge CLK, posedge D, D_setup_rise, D_hold_rise);

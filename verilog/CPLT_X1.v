@@ -51,7 +51,7 @@ module CPLT_X1 (
         specparam D_hold_rise     = -0.436;
         specparam D_setup_fall    = 0.542;
         specparam D_hold_fall     = -0.487;
-        specparam GATE_high_width = 0.503;
+        specparam GATE_high_width = 0.629;
 
         (posedge GATE => (Q +: D)) = (GATE_Q_rise, GATE_Q_fall);
         if (GATE && !SC_FF) (D +=> Q) = (D_Q_rise, D_Q_fall);

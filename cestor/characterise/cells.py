@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from cestor.characterise import CharacteriseError
 
 # The registers lose writes with a slow clock edge (design review C9), so
-# their clock pins carry this transition limit. The slow-clock write row of
-# the specification holds at 150 ps with mismatch.
+# their clock pins carry this transition limit. The writes of
+# bench/write_column.sp hold at 150 ps from a kit buffer, with mismatch.
 CLOCK_MAX_TRANSITION_NS = 0.15
 
 # A constraint or pulse width is the least value at which the output still
@@ -140,6 +140,12 @@ def _register_pins(clock):
 # sweep, its write limit plus 25%.
 LOW_PULSE_MARGIN = 1.25
 
+# The high width is searched with straight ramps, an ideal D and VGND at VSS.
+# With the kit buffers and the footer share of bench/write_column.sp a write
+# at ss needs up to a fifth more (the latch at 1.08 V, 25 C and a 150 ps
+# edge), so the stated width carries 25%.
+HIGH_PULSE_MARGIN = 1.25
+
 REGISTER_SUPPLIES = {"VDD": "vdd", "VSS": 0, "VGND": 0, "VBN": 0}
 REGISTER_PG_PINS = {"VDD": "primary_power", "VGND": "primary_ground", "VSS": "backup_ground", "VBN": "pwell"}
 
@@ -163,7 +169,7 @@ def _flip_flop(name):
             Constraint("SC_FF", "CLK", "hold", True,
                        rise=switch(both(CLK=0, SC_FF=0)), fall=stand(both(CLK=0, SC_FF=1))),
         ),
-        pulses=(Pulse("CLK", True, (start(0, CLK=0, D=1, SC_FF=0), start(1, CLK=0, D=0, SC_FF=0))),
+        pulses=(Pulse("CLK", True, (start(0, CLK=0, D=1, SC_FF=0), start(1, CLK=0, D=0, SC_FF=0)), HIGH_PULSE_MARGIN),
                 Pulse("CLK", False, (start(0, CLK=1, D=1, SC_FF=0), start(1, CLK=1, D=0, SC_FF=0)), LOW_PULSE_MARGIN)),
         quiet={"D": start(0, CLK=0, D=0, SC_FF=0), "CLK": start(0, CLK=0, D=0, SC_FF=0),
                "SC_FF": start(0, CLK=0, D=0, SC_FF=0)},
@@ -187,7 +193,7 @@ def _latch():
             Constraint("D", "GATE", "hold", False,
                        rise=(Case(start(0, GATE=1, D=0, SC_FF=0), False),), fall=(Case(start(1, GATE=1, D=1, SC_FF=0), False),)),
         ),
-        pulses=(Pulse("GATE", True, (start(0, GATE=0, D=1, SC_FF=0), start(1, GATE=0, D=0, SC_FF=0))),),
+        pulses=(Pulse("GATE", True, (start(0, GATE=0, D=1, SC_FF=0), start(1, GATE=0, D=0, SC_FF=0)), HIGH_PULSE_MARGIN),),
         quiet={"D": start(0, GATE=0, D=0, SC_FF=0), "GATE": start(0, GATE=0, D=0, SC_FF=0),
                "SC_FF": start(0, GATE=0, D=0, SC_FF=0)},
         attributes={"retention_cell": "cplt"}, pg_pins=REGISTER_PG_PINS,

@@ -76,9 +76,11 @@ be at stake. It is searched with a loose truncation error, confirmed with
 that of signoff's own runs and raised by 5 ps. Of two stored bits, the one
 that was worse at the grid point before is searched first, and the other is
 run once at that result and searched only if it fails there. The low pulse
-of CLK carries 25% more, as the CLK low-time sweep sets it. The clock pins
-of the registers carry a max_transition of 150 ps, the slow-clock write row
-of the specification. On two cores (`taskset -c 0,1`) `make liberty` took
+of CLK carries 25% more, as the CLK low-time sweep sets it, and so does the
+high pulse, because a write in the column's conditions (section 4) needs up
+to a fifth more at ss than with the characteriser's straight ramps. The clock
+pins of the registers carry a max_transition of 150 ps, at which every
+register writes from a kit buffer. On two cores (`taskset -c 0,1`) `make liberty` took
 10.5 minutes for both corners in the checkout on 2026-12-20 (1,260 s of
 ngspice in 5,781 runs), and the CI stage with the extraction 10.0 minutes at
 a5fa8fb. That is within the 12 minutes of its issue and at the plan's ten
@@ -109,6 +111,19 @@ line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending` with its reason. The
 specification's corners, rows and goals are in `spec/cestor.limits.toml`, a
 locked copy that signoff compares on every run.
+
+Two benches judge the writes. `bench/write.sp` drives CLK and D with straight
+ramps from ideal sources and ties VGND to VSS, and gives the clock-to-Q and
+restore figures. `bench/write_column.sp` puts each register in the column's
+conditions: CLK from its own sg13g2_buf_1 with the wire capacitance that
+gives the edge at the pin its slew from 20% to 80%, D from its own
+sg13g2_buf_1, VGND through 14.4 um of FOOT_SLP and 0.5 Ohm and 1 nH on VDD
+and VSS. Its rows hold at 97, 115 and 150 ps at 1.08 and 1.2 V and 25 and
+125 C, with mismatch at 150 ps, and with CLK high for the Liberty's
+min_pulse_width (`bench/write_column_pulses.inc`, written by `make pulses`
+and renewed by `make pulses-update`). signoff runs the tt and ss corners, so
+`make write-ff` runs the same points with the kit's ff models, and CI runs it
+after signoff.
 
 ## 5 Layout
 
