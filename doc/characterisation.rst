@@ -156,13 +156,16 @@ The figures at the ss corner are listed below.
 | Energy per toggle (fJ)               | 41.3         | 44.3         | 45.3            |
 +--------------------------------------+--------------+--------------+-----------------+
 
-At the write point CPFF_X1 is 8 to 17% faster from CLK to Q than the kit
-flip-flop and CPFF_X2 13 to 26% faster. The price is twice the area, four
-to five times the CLK capacitance and a hold time that is positive by about the
-length of the write pulse, so a short path into D can need a hold buffer.
-The minimum low time of CLK is set by the re-arm of CKP through MP1 (CLK
-low-time sweep of CPFF_X1, section 6) and is seven to ten times that of
-the kit flip-flop.
+At the write point, with the straight ramps from ideal sources and VGND
+tied to VSS in which the characteriser works, CPFF_X1 is 8 to 17% faster
+from CLK to Q than the kit flip-flop and CPFF_X2 13 to 26% faster. In the
+column's conditions, with kit buffers on CLK and D and VGND on the footer
+share (bench/write_column.sp), both are slower than sg13g2_dfrbpq_1. The
+price is twice the area, four to five times the CLK capacitance and a hold
+time that is positive by about the length of the write pulse, so a short
+path into D can need a hold buffer. The minimum low time of CLK is set by
+the re-arm of CKP through MP1 (CLK low-time sweep of CPFF_X1, section 6)
+and is seven to ten times that of the kit flip-flop.
 
 The setup and hold of the project's cells at 97 ps are read across a
 constrained-slew axis of 18.6, 1263 and 2507 ps, and the constraint does

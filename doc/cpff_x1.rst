@@ -20,7 +20,7 @@ The pins are listed below.
 +-------+-----------+---------------------------------------------+
 | Pin   | Direction | Function                                    |
 +=======+===========+=============================================+
-| D     | input     | data, Metal2                                |
+| D     | input     | data, pass-transistor input, Metal2         |
 +-------+-----------+---------------------------------------------+
 | CLK   | input     | clock, rising edge, Metal2 on track 5       |
 +-------+-----------+---------------------------------------------+
@@ -38,6 +38,11 @@ The pins are listed below.
 +-------+-----------+---------------------------------------------+
 
 The keeper nodes S and SB carry Metal1 text labels that are not pins.
+
+D is a pass-transistor input, which carries the keeper's current through
+N1 and N3 during a write, so every D pin needs its own kit output. One
+sg13g2_buf_1 that drives the D of four CPFF_X1 loses writes with a 150 ps
+CLK edge at tt.
 
 2 Devices
 =========
@@ -113,9 +118,11 @@ sg13g2_inv_1 as sg13_lv_pmos, with no pnp.
 4 Results
 =========
 
-The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on 2026-12-21) on
-the extracted cell, bench/write.sp with the 100 MHz clock of the accumulator
-and 97 ps input slew, and bench/retention.sp with two bits on one FOOT_SLP.
+The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on
+2026-12-21) on the extracted cell. bench/write.sp drives CLK and D with
+straight 97 ps ramps from ideal sources at the 100 MHz clock of the
+accumulator and ties VGND to VSS, and bench/retention.sp holds two bits on
+one FOOT_SLP.
 
 +-----------------------------+--------+--------+----------+
 | Figure                      | tt     | ss     | Limit    |
@@ -148,11 +155,13 @@ both bits read back wrong.
 
 In the column's conditions (bench/write_column.sp, README section 4) every
 register writes at each of the twelve points of supply, temperature and
-CLK slew at tt, ss and ff, in 20 mismatch samples with a 150 ps edge, and
-with CLK high for the Liberty's min_pulse_width at 97 ps (201 ps at tt and
-259 ps at ss for CPFF_X1). The pass gates of CPFF_X1 stay open from the CLK
-edge to the fall of CKP for the times below, in ps, from the same signoff
-run and, at ff, from ``make write-ff``.
+CLK slew at tt, ss and ff, in 20 mismatch samples with a 150 ps edge at tt
+and at ss, and with CLK high for the Liberty's min_pulse_width at 97 ps
+(201 ps at tt and 259 ps at ss for CPFF_X1). In these conditions CPFF_X1
+and CPFF_X2 are slower from CLK to Q than sg13g2_dfrbpq_1 at tt and ss, so
+the clock-to-Q ratios above hold for ideal sources only. The pass gates of
+CPFF_X1 stay open from the CLK edge to the fall of CKP for the times below,
+in ps, from the same signoff run and, at ff, from ``make write-ff``.
 
 +--------------------+------------+-------------+
 | Corner             | 97 ps edge | 150 ps edge |

@@ -22,7 +22,7 @@ CPLT_X1 are listed below.
 +-------+-----------+---------------------------------------------+
 | Pin   | Direction | Function                                    |
 +=======+===========+=============================================+
-| D     | input     | data, Metal2                                |
+| D     | input     | data, pass-transistor input, Metal2         |
 +-------+-----------+---------------------------------------------+
 | GATE  | input     | open while high, Metal2 on track 5          |
 +-------+-----------+---------------------------------------------+
@@ -41,6 +41,11 @@ CPLT_X1 are listed below.
 
 GATE takes the track of CLK, which the template reserves for the clock of
 a register. S and SB carry Metal1 text labels that are not pins.
+
+As in CPFF_X1, D of every variant is a pass-transistor input that carries
+the keeper's current during a write, so every D pin needs its own kit output.
+One sg13g2_buf_1 shared by the D of four CPFF_X1 loses writes with a
+150 ps CLK edge (CPFF_X1, section 1).
 
 2 Devices
 =========
@@ -102,9 +107,10 @@ the slice under rows of sg13g2_inv_1 as sg13_lv_pmos, with no pnp.
 4 Results
 =========
 
-The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on 2026-12-21) on
-the extracted cells, bench/write.sp with the 100 MHz clock of the
-accumulator, 97 ps input slew and 23.4 fF on Q. The latch takes the same
+The figures below are from ``signoff run signoff/cestor.toml`` (01:12 UTC on
+2026-12-21) on the extracted cells. bench/write.sp drives CLK and D with
+straight 97 ps ramps from ideal sources at the 100 MHz clock of the
+accumulator, ties VGND to VSS and puts 23.4 fF on Q. The latch takes the same
 clock as GATE, and its D changes while GATE is low.
 
 +-----------------------------+--------+--------+----------+
@@ -128,4 +134,6 @@ In the column's conditions (bench/write_column.sp) both variants write at
 every point that CPFF_X1 writes at (CPFF_X1, section 4), also with CLK or
 GATE high for the Liberty's min_pulse_width at 97 ps: 214 and 291 ps for
 CPFF_X2 and 638 and 1005 ps for CPLT_X1 (tt and ss). With a 5 ns CLK high
-phase the window of CPFF_X2 is that of CPFF_X1 within 1 ps.
+phase the window of CPFF_X2 is that of CPFF_X1 within 1 ps. In these
+conditions CPFF_X2 is slower from CLK to Q than sg13g2_dfrbpq_1 at tt and
+ss, so its clock-to-Q ratio above holds for ideal sources only.
