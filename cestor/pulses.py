@@ -5,8 +5,6 @@ import argparse
 import sys
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from cestor.verilog import VerilogError, plain, read_library, table
 
 RULE = "* " + "-" * 76
@@ -66,7 +64,7 @@ def high_pulse(library, cell, pin, slew_ns, where):
     if len(rises) != 1:
         raise PulseError(f"{where}: {cell}/{pin} min_pulse_width has no rise_constraint")
     template = plain(rises[0].args[0]) if rises[0].args else ""
-    points = template_index(library.top, template, where)
+    points = template_index(library.group, template, where)
     try:
         rows = table(rises[0], f"{where} {cell}/{pin}")
     except VerilogError as error:
@@ -90,8 +88,7 @@ def write(out, paths, slew_ns):
         corner = corner_of(path)
         try:
             library = read_library(path)
-            library.top = parse_liberty(Path(path).read_text())
-        except (VerilogError, LibertyParserError) as error:
+        except VerilogError as error:
             raise PulseError(str(error)) from None
         lines.append("")
         for cell, pin in CLOCKS.items():

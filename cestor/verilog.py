@@ -59,6 +59,7 @@ class Library:
     name: str
     scale: float
     cells: dict
+    group: object = None     # the parsed library group
 
 
 def read_library(path):
@@ -84,7 +85,7 @@ def read_library(path):
     cells = {cell.args[0]: cell for cell in group.get_groups("cell")}
     if not cells:
         raise VerilogError(f"{path}: holds no cell")
-    return Library(path, group.args[0] if group.args else path.stem, TIME_UNITS[unit], cells)
+    return Library(path, group.args[0] if group.args else path.stem, TIME_UNITS[unit], cells, group)
 
 
 def plain(value):

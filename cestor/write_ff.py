@@ -6,13 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+from cestor import spice
+
 CELLS = ("cpff_x1", "cpff_x2", "cplt_x1")
 
 # a pin's slew must be within this share of the point's slew, or slower where
 # no wire capacitance is left to take away
 SLEW_SHARE = 0.03
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^(\d+\.\d+)_(\d+)_(\d+)p$")
 
 
@@ -20,21 +21,15 @@ class WriteError(RuntimeError):
     pass
 
 
-def figures(path):
+def read_log(path):
     path = Path(path)
     if not path.is_file():
         raise WriteError(f"{path}: no such log")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    text = path.read_text(errors="replace")
+    for line in text.splitlines():
         if line.startswith("Error"):
             raise WriteError(f"{path}: ngspice reported '{line.strip()}'")
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise WriteError(f"{path}: {match.group(1)} is '{match.group(2)}', not a number") from None
-    return found
+    return text
 
 
 def judge(path):
@@ -43,11 +38,12 @@ def judge(path):
     if not point:
         raise WriteError(f"{path}: the name is not VDD_TEMP_SLEWp")
     target = float(point.group(3))
-    found = figures(path)
+    text = read_log(path)
     wanted = ["write_errors"] + [f"{kind}_{cell}" for kind in ("clk_slew_ps", "wire_ff") for cell in CELLS]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise WriteError(f"{path}: no {', '.join(missing)}")
+    try:
+        found = spice.figures(text, wanted)
+    except spice.FigureError as error:
+        raise WriteError(f"{path}: {error}") from None
     for cell in CELLS:
         slew, wire = found[f"clk_slew_ps_{cell}"], found[f"wire_ff_{cell}"]
         if slew < (1 - SLEW_SHARE) * target or (slew > (1 + SLEW_SHARE) * target and wire > 0):

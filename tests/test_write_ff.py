@@ -59,9 +59,9 @@ def test_point_run_at_the_wrong_slew(tmp_path):
 # --------------------------------------------------------------- refusals ---
 
 @pytest.mark.parametrize("old, new, refusal", [
-    ("wire_ff_cplt_x1 = 2.034000e+01\n", "", "no wire_ff_cplt_x1"),
-    ("write_errors = 0.000000e+00\n", "", "no write_errors"),
-    ("write_errors = 0.000000e+00", "write_errors = nan(0)", "not a number"),
+    ("wire_ff_cplt_x1 = 2.034000e+01\n", "", "wire_ff_cplt_x1 = number' was printed"),
+    ("write_errors = 0.000000e+00\n", "", "write_errors = number' was printed"),
+    ("write_errors = 0.000000e+00", "write_errors = nan(0)", "not one finite number"),
     ("Note: Simulation", "Error: measure sl_x1 failed\nNote: Simulation", "ngspice reported"),
 ])
 def test_refused_log(tmp_path, old, new, refusal):
